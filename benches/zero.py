@@ -1,0 +1,46 @@
+"""Lead-zero position of OUT over VO1 at the deck's zero code, after trim."""
+
+import math
+import sys
+
+from benches import sim
+from benches.trim import readings
+from model import trim
+
+UNIT_F = 0.667e-12
+R_NOMINAL = 100e3
+
+
+def zero_control():
+    return "\n".join([
+        "op",
+        "ac dec 40 10k 20meg",
+        "let gain = mag(v(out) / v(xb.xdut.vo1))",
+        "meas ac fz_hz when gain=1.41421356 rise=1",
+        sim.echo("fz_hz"),
+    ])
+
+
+def main():
+    corner = sim.Corner()
+    code = int(corner.param("zcode", 0))
+    if not 1 <= code <= 7:
+        raise sim.SimError(f"zero code {code} is not one of 1 to 7")
+    trimmed = trim.solve(readings(corner))
+    body = sim.receiver({"trim": trimmed.code, "zcode": code}, zero_control(), acmag=1)
+    text = sim.deck(corner, body, title=f"visoran zero at code {code}")
+    fz = sim.run(corner, "zero", text, ("fz_hz",))["fz_hz"]
+    nominal = 1.0 / (2 * math.pi * UNIT_F * (1 + code) * R_NOMINAL)
+    print(f"trim_code = {trimmed.code}")
+    print(f"fz_khz = {fz / 1e3:.3f}")
+    print(f"fz_nominal_khz = {nominal / 1e3:.3f}")
+    print(f"fz_err_pct = {100.0 * (fz - nominal) / nominal:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, trim.TrimError) as error:
+        print(f"zero: {error}", file=sys.stderr)
+        sys.exit(1)
