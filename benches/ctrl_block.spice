@@ -1,0 +1,198 @@
+* ctrl_block: rx_ctrl in d_cosim, eleven lshv, vddd_mon and test_inj
+
+.include cells/lshv.spice
+.include cells/vddd_mon.spice
+.include cells/test_inj.spice
+
+.option method=gear reltol=1e-4
+
+* supplies, vddd held at 0 until 400 ns
+vdd vdd 0 {vdd}
+vddd vddd 0 pwl(0 0 400n 0 500n {vddd})
+
+* pin sources, each the input of a kit inverter, so the pin is the inverse
+* rst_n falls at 700 ns because icarus misses a reset that is low from time 0
+vrst rst_src 0 pwl(0 0 700n 0 702n {vddd} 800n {vddd} 802n 0)
+vclk clk_src 0 pulse({vddd} 0 650n 2n 2n 48n 100n)
+vtest test_src 0 pwl(0 {vddd} 1400n {vddd} 1402n 0)
+vt4 t4_src 0 pwl(0 {vddd} 1000n {vddd} 1002n 0)
+vt3 t3_src 0 {vddd}
+vt2 t2_src 0 pwl(0 {vddd} 1000n {vddd} 1002n 0)
+vt1 t1_src 0 {vddd}
+vt0 t0_src 0 pwl(0 {vddd} 1000n {vddd} 1002n 0)
+vz2 z2_src 0 pwl(0 {vddd} 1000n {vddd} 1002n 0 1400n 0 1402n {vddd})
+vz1 z1_src 0 pwl(0 {vddd} 1400n {vddd} 1402n 0)
+vz0 z0_src 0 pwl(0 {vddd} 1000n {vddd} 1002n 0 1400n 0 1402n {vddd} 2100n {vddd} 2102n 0)
+
+xirst rst_n rst_src vddd 0 sg13g2_inv_1
+xiclk clk clk_src vddd 0 sg13g2_inv_1
+xitest test test_src vddd 0 sg13g2_inv_1
+xit4 trim_pin4 t4_src vddd 0 sg13g2_inv_1
+xit3 trim_pin3 t3_src vddd 0 sg13g2_inv_1
+xit2 trim_pin2 t2_src vddd 0 sg13g2_inv_1
+xit1 trim_pin1 t1_src vddd 0 sg13g2_inv_1
+xit0 trim_pin0 t0_src vddd 0 sg13g2_inv_1
+xiz2 zsel2 z2_src vddd 0 sg13g2_inv_1
+xiz1 zsel1 z1_src vddd 0 sg13g2_inv_1
+xiz0 zsel0 z0_src vddd 0 sg13g2_inv_1
+
+* rx_ctrl, ports in declaration order, vectors msb first
+* the clock gets a single threshold, because a band turns 0 -> x -> 1 into two edges
+.model to_logic adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
+.model from_logic dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=100p t_fall=100p)
+.model rtl d_cosim simulation="ivlng" sim_args=["build/rx_ctrl.vvp"]
+aadc [test trim_pin4 trim_pin3 trim_pin2 trim_pin1 trim_pin0 zsel2 zsel1 zsel0 clk rst_n]
++ [d_test d_trim_pin4 d_trim_pin3 d_trim_pin2 d_trim_pin1 d_trim_pin0 d_zsel2 d_zsel1 d_zsel0 d_clk d_rst_n] to_logic
+actrl [d_test d_trim_pin4 d_trim_pin3 d_trim_pin2 d_trim_pin1 d_trim_pin0 d_zsel2 d_zsel1 d_zsel0 d_clk d_rst_n]
++ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zon d_z2 d_z1 d_z0 d_tap d_inj] rtl
+adac [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zon d_z2 d_z1 d_z0 d_tap d_inj]
++ [r_trim4 r_trim3 r_trim2 r_trim1 r_trim0 r_zon r_z2 r_z1 r_z0 r_tap r_inj] from_logic
+
+* kit inverter pairs as the logic outputs, trim4 through one inverter only
+xotrim4 l_trim4b r_trim4 vddd 0 sg13g2_inv_1
+xotrim3 m_trim3 r_trim3 vddd 0 sg13g2_inv_1
+xotrim2 m_trim2 r_trim2 vddd 0 sg13g2_inv_1
+xotrim1 m_trim1 r_trim1 vddd 0 sg13g2_inv_1
+xotrim0 m_trim0 r_trim0 vddd 0 sg13g2_inv_1
+xozon m_zon r_zon vddd 0 sg13g2_inv_1
+xoz2 m_z2 r_z2 vddd 0 sg13g2_inv_1
+xoz1 m_z1 r_z1 vddd 0 sg13g2_inv_1
+xoz0 m_z0 r_z0 vddd 0 sg13g2_inv_1
+xotap m_tap r_tap vddd 0 sg13g2_inv_1
+xoinj m_inj r_inj vddd 0 sg13g2_inv_1
+xptrim3 l_trim3 m_trim3 vddd 0 sg13g2_inv_1
+xptrim2 l_trim2 m_trim2 vddd 0 sg13g2_inv_1
+xptrim1 l_trim1 m_trim1 vddd 0 sg13g2_inv_1
+xptrim0 l_trim0 m_trim0 vddd 0 sg13g2_inv_1
+xpzon l_zon m_zon vddd 0 sg13g2_inv_1
+xpz2 l_z2 m_z2 vddd 0 sg13g2_inv_1
+xpz1 l_z1 m_z1 vddd 0 sg13g2_inv_1
+xpz0 l_z0 m_z0 vddd 0 sg13g2_inv_1
+xptap l_tap m_tap vddd 0 sg13g2_inv_1
+xpinj l_inj m_inj vddd 0 sg13g2_inv_1
+
+* level shifters, trim4 with y and yb swapped so that hold leaves it high
+xmon vddd hold vdd 0 vddd_mon
+xls4 l_trim4b t4b t4 hold vddd vdd 0 lshv
+xls3 l_trim3 t3 t3b hold vddd vdd 0 lshv
+xls2 l_trim2 t2 t2b hold vddd vdd 0 lshv
+xls1 l_trim1 t1 t1b hold vddd vdd 0 lshv
+xls0 l_trim0 t0 t0b hold vddd vdd 0 lshv
+xlszon l_zon zon zonb hold vddd vdd 0 lshv
+xlsz2 l_z2 z2 z2b hold vddd vdd 0 lshv
+xlsz1 l_z1 z1 z1b hold vddd vdd 0 lshv
+xlsz0 l_z0 z0 z0b hold vddd vdd 0 lshv
+xlstap l_tap ten tenb hold vddd vdd 0 lshv
+xlsinj l_inj ien ienb hold vddd vdd 0 lshv
+
+* switch gate loads
+c4 t4 0 50f
+c3 t3 0 50f
+c2 t2 0 50f
+c1 t1 0 50f
+c0 t0 0 50f
+czon zon 0 50f
+cz2 z2 0 50f
+cz1 z1 0 50f
+cz0 z0 0 50f
+
+* test_inj, iref from a 10 uA source with 100 Mohm, in and out held by sources
+iref 0 iref 10u
+rref iref 0 100meg
+vin in 0 1.35
+vout out 0 0.85
+vatb atb 0 0.80
+xinj iref in out atb ien ienb ten tenb vgn vcn vdd 0 test_inj
+
+.control
+set num_threads=1
+save vdd vddd clk iref hold t4 t3 t2 t1 t0 zon z2 z1 z0 ten ien vin#branch vatb#branch
+tran 1n 2700n
+
+* vddd at 0
+meas tran hold_v find v(hold) at=300n
+meas tran hold_t4 find v(t4) at=300n
+meas tran hold_tap find v(ten) at=300n
+meas tran hold_inj find v(ien) at=300n
+meas tran hold_in find i(vin) at=300n
+meas tran hold_atb find i(vatb) at=300n
+
+* after reset
+meas tran rst_t4 find v(t4) at=790n
+meas tran rst_t3 find v(t3) at=790n
+meas tran rst_t2 find v(t2) at=790n
+meas tran rst_t1 find v(t1) at=790n
+meas tran rst_t0 find v(t0) at=790n
+
+* trim 21, zsel 5, normal mode
+meas tran w_t4 find v(t4) at=1300n
+meas tran w_t3 find v(t3) at=1300n
+meas tran w_t2 find v(t2) at=1300n
+meas tran w_t1 find v(t1) at=1300n
+meas tran w_t0 find v(t0) at=1300n
+meas tran w_zon find v(zon) at=1300n
+meas tran w_z2 find v(z2) at=1300n
+meas tran w_z1 find v(z1) at=1300n
+meas tran w_z0 find v(z0) at=1300n
+meas tran w_tap find v(ten) at=1300n
+meas tran w_in find i(vin) at=1300n
+
+* shifter delay from the clock edge that loads trim 21
+meas tran vdd_v find v(vdd) at=300n
+meas tran vddd_v find v(vddd) at=1000n
+let half = vdd_v/2
+let clk_half = vddd_v/2
+meas tran dly_t4 trig v(clk) val=clk_half rise=5 targ v(t4) val=half td=1000n rise=1
+meas tran dly_t0 trig v(clk) val=clk_half rise=5 targ v(t0) val=half td=1000n rise=1
+meas tran dly_zon trig v(clk) val=clk_half rise=5 targ v(zon) val=half td=1000n rise=1
+
+* test mode, zsel 2, injector on
+meas tran m_zon find v(zon) at=2000n
+meas tran m_tap find v(ten) at=2000n
+meas tran m_inj find v(ien) at=2000n
+meas tran m_in find i(vin) at=2000n
+meas tran m_atb find i(vatb) at=2000n
+meas tran iref_v find v(iref) at=2000n
+
+* test mode, zsel 3, injector off
+meas tran o_inj find v(ien) at=2600n
+meas tran o_in find i(vin) at=2600n
+
+let trim_reset = (rst_t4 gt half)*16 + (rst_t3 gt half)*8 + (rst_t2 gt half)*4 + (rst_t1 gt half)*2 + (rst_t0 gt half)
+let trim_hold = (hold_t4 gt half)*16
+let trim_code = (w_t4 gt half)*16 + (w_t3 gt half)*8 + (w_t2 gt half)*4 + (w_t1 gt half)*2 + (w_t0 gt half)
+let zcode = (w_z2 gt half)*4 + (w_z1 gt half)*2 + (w_z0 gt half)
+let hold_in_na = -1e9*hold_in
+let hold_atb_na = 1e9*hold_atb
+let inj_ua = -1e6*m_in
+let inj_off_na = -1e9*o_in
+let normal_in_na = -1e9*w_in
+let tap_kohm = 0.05/m_atb/1e3
+let delay_ns = 1e9*dly_t0
+let skew_ns = 1e9*(mag(dly_t4 - dly_t0) + mag(dly_zon - dly_t0))
+
+echo "hold_v = $&hold_v"
+echo "hold_tap_v = $&hold_tap"
+echo "hold_inj_v = $&hold_inj"
+echo "hold_trim_code = $&trim_hold"
+echo "hold_in_na = $&hold_in_na"
+echo "hold_atb_na = $&hold_atb_na"
+echo "reset_code = $&trim_reset"
+echo "trim_code = $&trim_code"
+echo "zcode = $&zcode"
+echo "zon_normal_v = $&w_zon"
+echo "tap_normal_v = $&w_tap"
+echo "normal_in_na = $&normal_in_na"
+echo "zon_v = $&m_zon"
+echo "tap_v = $&m_tap"
+echo "inj_v = $&m_inj"
+echo "iref_v = $&iref_v"
+echo "inj_ua = $&inj_ua"
+echo "tap_kohm = $&tap_kohm"
+echo "inj_off_v = $&o_inj"
+echo "inj_off_na = $&inj_off_na"
+echo "delay_ns = $&delay_ns"
+echo "skew_ns = $&skew_ns"
+.endc
+
+.end

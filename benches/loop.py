@@ -1,0 +1,113 @@
+"""Loop gain of the four feedback loops by Tian's double injection."""
+
+import re
+import sys
+
+from benches import sim
+
+# parent, instance, terminal, and whether that instance drives the break (else it is fed by it)
+BREAKS = {
+    "tia": ("cells/tia.spice", "xfb", 0, False),
+    "pd": ("cells/pd_stage.spice", "xfb", 0, False),
+    "replica": ("cells/tune_loop.spice", "xpair", 0, False),
+    "tune": ("cells/tune_loop.spice", "xotab", 2, True),
+}
+
+
+def broken(text, loop, instance, terminal, drives):
+    """A copy of a parent with the loop broken at one terminal of one instance."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            node = fields[1 + terminal]
+            fields[1 + terminal] = f"brk_{loop}"
+            lines[number] = " ".join(fields)
+            break
+    else:
+        raise sim.SimError(f"no instance {instance} to break the {loop} loop")
+    fed, driven = (node, f"brk_{loop}") if drives else (f"brk_{loop}", node)
+    probe = [f"vbrk_{loop} {fed} {driven} dc 0 ac {{vinj_{loop}}}", f"ibrk_{loop} 0 {fed} dc 0 ac {{iinj_{loop}}}"]
+    for number, line in enumerate(lines):
+        if line.lower().startswith(".ends"):
+            lines[number:number] = probe
+            return "\n".join(lines) + "\n", fed
+    raise sim.SimError(f"no .ends after {instance}")
+
+
+def instrumented(corner):
+    """Parents with every break in place, standing in for the committed ones in this deck."""
+    texts = {}
+    nodes = {}
+    for loop, (path, instance, terminal, drives) in BREAKS.items():
+        text = texts.get(path) or (sim.ROOT / path).read_text()
+        texts[path], nodes[loop] = broken(text, loop, instance, terminal, drives)
+    return texts, nodes
+
+
+def hierarchical(loop, node):
+    scope = {"tia": "xb.xdut.xtia", "pd": "xb.xdut.xpd", "replica": "xb.xdut.xtune", "tune": "xb.xdut.xtune"}[loop]
+    return f"{scope}.{node}", f"v.{scope}.vbrk_{loop}"
+
+
+def margin(loop, first, second, node, source):
+    """Loop gain from a voltage-injection plot and a current-injection plot, and its margin.
+
+    node is the break's fed side, source the break's voltage source.
+    """
+    return [
+        f"setplot {second}",
+        f"let v1 = {first}.v({node})",
+        f"let i1 = {first}.i({source})",
+        f"let v2 = {second}.v({node})",
+        f"let i2 = {second}.i({source})",
+        "let loop_gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))",
+        "let gain_mag = mag(loop_gain)",
+        "let gain_ph = cph(loop_gain) * 180 / pi",
+        f"meas ac f_{loop} when gain_mag=1 fall=1",
+        f"meas ac ph_{loop} find gain_ph at=f_{loop}",
+        f"let pm_{loop}_deg = 180 + ph_{loop}",
+        f"let fu_{loop}_mhz = f_{loop} / 1e6",
+        f'echo "pm_{loop}_deg = $&pm_{loop}_deg"',
+        f'echo "fu_{loop}_mhz = $&fu_{loop}_mhz"',
+    ]
+
+
+def control(nodes):
+    lines = ["op"]
+    steps = []
+    for loop in BREAKS:
+        steps.append((loop, 1, 0))
+        steps.append((loop, 0, 1))
+    for loop, vinj, iinj in steps:
+        lines += [f"alterparam vinj_{loop}={vinj}", f"alterparam iinj_{loop}={iinj}", "reset",
+                  "ac dec 20 1k 1g", f"alterparam vinj_{loop}=0", f"alterparam iinj_{loop}=0"]
+    plot = 1
+    for loop in BREAKS:
+        node, source = hierarchical(loop, nodes[loop])
+        lines += margin(loop, f"ac{plot}", f"ac{plot + 1}", node, source)
+        plot += 2
+    return "\n".join(lines)
+
+
+def main():
+    corner = sim.Corner()
+    texts, nodes = instrumented(corner)
+    params = {key: corner.param(key, default) for key, default in
+              (("trim", 16), ("zcode", 0), ("test", 0), ("iph", 0.0))}
+    injections = " ".join(f"vinj_{loop}=0 iinj_{loop}=0" for loop in BREAKS)
+    body = f".param {injections}\n" + sim.receiver(params, control(nodes))
+    text = sim.deck(corner, body, title="visoran loop gain", parents=texts)
+    wanted = [f"pm_{loop}_deg" for loop in BREAKS] + [f"fu_{loop}_mhz" for loop in BREAKS]
+    figures = sim.run(corner, "loop", text, wanted)
+    for name in wanted:
+        print(f"{name} = {figures[name]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except sim.SimError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)
