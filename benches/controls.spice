@@ -1,6 +1,6 @@
 * static control lines as rx_ctrl holds them, each from a kit inverter pair on vddd
 .subckt drive_bit y vddd vss params: bit=0
-vset d 0 {bit * vddd}
+eset d 0 vddd 0 {bit}
 xa m d vddd vss sg13g2_inv_1
 xb y m vddd vss sg13g2_inv_1
 .ends

@@ -56,11 +56,16 @@ vlight light 0 pwl(0 0 25u 0 25.05u 10u)
 xb in out atb vdd 0 vddd light t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj receiver_bench diffusion=0.3
 
 .control
-save v(out) v(in) v(xb.xdut.vb) v(xb.xdut.va)
+save v(out) v(in) v(xb.xdut.vo1) v(xb.xdut.vb) v(xb.xdut.va) v(xb.xdut.xtune.rout) v(xb.xdut.xtune.tap)
 tran 20n 35u 0 50n
 meas tran out_dark avg v(out) from=22u to=25u
 meas tran out_lit avg v(out) from=32u to=35u
 meas tran vin_dark avg v(in) from=22u to=25u
+meas tran vin_lit avg v(in) from=32u to=35u
+meas tran vo1_dark avg v(xb.xdut.vo1) from=22u to=25u
+meas tran vo1_lit avg v(xb.xdut.vo1) from=32u to=35u
+meas tran lock find v(xb.xdut.xtune.rout) at=25u
+meas tran tap find v(xb.xdut.xtune.tap) at=25u
 meas tran vb_v find v(xb.xdut.vb) at=25u
 meas tran va_v find v(xb.xdut.va) at=25u
 let swing_v = out_dark - out_lit
@@ -69,6 +74,14 @@ echo "out_dark_v = $&out_dark"
 echo "vx_v = $&vin_dark"
 echo "va_v = $&va_v"
 echo "vb_v = $&vb_v"
+let zt_tia_kohm = (vo1_dark - vo1_lit) / 10u / 1e3
+let vin_shift_mv = (vin_dark - vin_lit) * 1e3
+let lock_mv = (lock - tap) * 1e3
+echo "vo1_lit_v = $&vo1_lit"
+echo "out_lit_v = $&out_lit"
+echo "zt_tia_kohm = $&zt_tia_kohm"
+echo "vin_shift_mv = $&vin_shift_mv"
+echo "lock_mv = $&lock_mv"
 echo "swing_v = $&swing_v"
 echo "zt_kohm = $&zt_kohm"
 .endc

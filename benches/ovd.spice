@@ -17,13 +17,13 @@ xb in out atb vdd 0 vddd light t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj receiver_benc
 
 * threshold sense at a pair's vx: a diode-connected device of the pair's size at 100 nA x W/L,
 * its source driven to the terminal where mb meets the otra input, its bulk at vss
-.param pair_w=9.5u pair_l=42u
+.param pair_w=10u pair_l=40u
 .subckt vt_sense gate vx vdd vss params: w=1u l=1u
 evx s vss vx vss 1
 isense vdd gate {100n * w / l}
 xm gate gate s vss sg13_hv_nmos w={w} l={l} ng=1 as={w * 0.34u} ad={w * 0.34u} ps={2 * (w + 0.34u)} pd={2 * (w + 0.34u)}
 .ends
-xs_tia g_tia xb.xdut.in vdd 0 vt_sense w={pair_w} l={pair_l}
+xs_tia g_tia in vdd 0 vt_sense w={pair_w} l={pair_l}
 xs_pd_in g_pd_in xb.xdut.xpd.n vdd 0 vt_sense w={pair_w} l={pair_l}
 xs_pd_fb g_pd_fb xb.xdut.xpd.p vdd 0 vt_sense w={pair_w} l={pair_l}
 xs_rep g_rep xb.xdut.xtune.rp vdd 0 vt_sense w={pair_w} l={pair_l}
@@ -36,7 +36,7 @@ let tia_mv = 1e3 * (vb - v(g_tia))
 let pd_in_mv = 1e3 * (vb - v(g_pd_in))
 let pd_fb_mv = 1e3 * (vb - v(g_pd_fb))
 let replica_mv = 1e3 * (vb - v(g_rep))
-let vx_v = v(xb.xdut.in)
+let vx_v = v(in)
 let vx_copy_v = v(xb.xdut.vx)
 let vo1_v = v(xb.xdut.vo1)
 let out_v = v(out)

@@ -1,0 +1,25 @@
+* tune_loop
+.subckt tune_loop va vb vx ibrep ibota1 ibota2 ibva t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b vdd vss
+
+* replica
+xrep rp rn rout ibrep vdd vss otra
+xpair rout rn rp va vb vss mos_pair
+xtrim rp tap t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b vdd vss trim_ref
+
+* vb loop
+xotab rout tap vb ibota1 vdd vss tune_ota
+xhold vb vss cap_cmim w=80u l=80u ; 9.6 pF, with the four mb gates holds vb against pair kickback
+
+* va loop
+xotaa vx vs va ibota2 vdd vss tune_ota
+xvaref vx va vs ibva vdd vss va_ref
+xholda va vss cap_cmim w=80u l=80u ; 9.6 pF, keeps the ma gates still at the replica crossover
+
+* vb clamp
+* vb above va turns every pair negative and can latch the replica with vb at the rail, so xcl,
+* a copy of xcd, sinks the whole ota pull-up once vb reaches va. it leaks under 0.1 uA at va - vb = 0.18 v.
+xcs g vx vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 1 uA from the vx copy, accuracy not needed
+xcd g g va va sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit, sets g one vsg below va
+xcl vss g vb vb sg13_hv_pmos w=80u l=2u ng=4 as=10.2p ad=13.6p ps=61.4u pd=81.4u ; forty units beat the 30 uA pull-up at vb = va
+
+.ends tune_loop
