@@ -40,7 +40,7 @@ xiz0 zsel0 z0_src vddd 0 sg13g2_inv_1
 * the clock gets a single threshold, because a band turns 0 -> x -> 1 into two edges
 .model to_logic adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 .model from_logic dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=100p t_fall=100p)
-.model rtl d_cosim simulation="ivlng" sim_args=["build/rx_ctrl.vvp"]
+.model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rx_ctrl.vvp"]
 aadc [test trim_pin4 trim_pin3 trim_pin2 trim_pin1 trim_pin0 zsel2 zsel1 zsel0 clk rst_n]
 + [d_test d_trim_pin4 d_trim_pin3 d_trim_pin2 d_trim_pin1 d_trim_pin0 d_zsel2 d_zsel1 d_zsel0 d_clk d_rst_n] to_logic
 actrl [d_test d_trim_pin4 d_trim_pin3 d_trim_pin2 d_trim_pin1 d_trim_pin0 d_zsel2 d_zsel1 d_zsel0 d_clk d_rst_n]

@@ -45,9 +45,19 @@ def instrumented(corner):
     return texts, nodes
 
 
-def hierarchical(loop, node):
+def ports(text):
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            return fields[2:]
+    raise sim.SimError("no .subckt line in a parent")
+
+
+def hierarchical(loop, node, parent_ports):
+    """Flattened names of the fed node and the break source; a port takes the macro's net name."""
     scope = {"tia": "xb.xdut.xtia", "pd": "xb.xdut.xpd", "replica": "xb.xdut.xtune", "tune": "xb.xdut.xtune"}[loop]
-    return f"{scope}.{node}", f"v.{scope}.vbrk_{loop}"
+    net = f"xb.xdut.{node}" if node in parent_ports else f"{scope}.{node}"
+    return net, f"v.{scope}.vbrk_{loop}"
 
 
 def margin(loop, first, second, node, source):
@@ -66,14 +76,22 @@ def margin(loop, first, second, node, source):
         "let gain_ph = cph(loop_gain) * 180 / pi",
         f"meas ac f_{loop} when gain_mag=1 fall=1",
         f"meas ac ph_{loop} find gain_ph at=f_{loop}",
-        f"let pm_{loop}_deg = 180 + ph_{loop}",
         f"let fu_{loop}_mhz = f_{loop} / 1e6",
-        f'echo "pm_{loop}_deg = $&pm_{loop}_deg"',
+        f'echo "phase_{loop}_deg = $&ph_{loop}"',
         f'echo "fu_{loop}_mhz = $&fu_{loop}_mhz"',
     ]
 
 
-def control(nodes):
+def phase_margin(phase):
+    """Margin from the loop-gain phase at unity, whatever turn the phase was unwrapped to.
+
+    The phase is taken into [-270, 90) degrees, so a lag of up to 270 degrees reads as a
+    negative margin and a lead as a margin above 180 degrees.
+    """
+    return 180.0 + (phase + 270.0) % 360.0 - 270.0
+
+
+def control(nodes, texts):
     lines = ["op"]
     steps = []
     for loop in BREAKS:
@@ -84,7 +102,7 @@ def control(nodes):
                   "ac dec 20 1k 1g", f"alterparam vinj_{loop}=0", f"alterparam iinj_{loop}=0"]
     plot = 1
     for loop in BREAKS:
-        node, source = hierarchical(loop, nodes[loop])
+        node, source = hierarchical(loop, nodes[loop], ports(texts[BREAKS[loop][0]]))
         lines += margin(loop, f"ac{plot}", f"ac{plot + 1}", node, source)
         plot += 2
     return "\n".join(lines)
@@ -95,13 +113,15 @@ def main():
     texts, nodes = instrumented(corner)
     params = {key: corner.param(key, default) for key, default in
               (("trim", 16), ("zcode", 0), ("test", 0), ("iph", 0.0))}
-    injections = " ".join(f"vinj_{loop}=0 iinj_{loop}=0" for loop in BREAKS)
-    body = f".param {injections}\n" + sim.receiver(params, control(nodes))
+    injections = ".param " + " ".join(f"vinj_{loop}=0 iinj_{loop}=0" for loop in BREAKS) + "\n"
+    state = sim.settle(corner, params, parents=texts, body_head=injections)
+    body = injections + state + "\n" + sim.receiver(params, control(nodes, texts))
     text = sim.deck(corner, body, title="visoran loop gain", parents=texts)
-    wanted = [f"pm_{loop}_deg" for loop in BREAKS] + [f"fu_{loop}_mhz" for loop in BREAKS]
+    wanted = [f"phase_{loop}_deg" for loop in BREAKS] + [f"fu_{loop}_mhz" for loop in BREAKS]
     figures = sim.run(corner, "loop", text, wanted)
-    for name in wanted:
-        print(f"{name} = {figures[name]:.3f}")
+    for loop in BREAKS:
+        print(f"pm_{loop}_deg = {phase_margin(figures[f'phase_{loop}_deg']):.3f}")
+        print(f"fu_{loop}_mhz = {figures[f'fu_{loop}_mhz']:.4f}")
     return 0
 
 

@@ -8,10 +8,11 @@ visoran ovd
 .include benches/receiver.spice
 .option method=gear reltol=1e-4
 
+* full scale once the tuning loop has settled after power-up
 .param trim=16 zcode=0 test=0 iph=10u
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-vlight light 0 {iph}
+vdd vdd 0 pwl(0 0 2u {vdd})
+vddd vddd 0 pwl(0 0 1u 0 2u {vddd})
+vlight light 0 pwl(0 0 20u 0 20.05u {iph})
 xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 static_controls trim={trim} zcode={zcode} test={test}
 xb in out atb vdd 0 vddd light t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj receiver_bench diffusion=0.3
 
@@ -29,20 +30,26 @@ xs_pd_fb g_pd_fb xb.xdut.xpd.p vdd 0 vt_sense w={pair_w} l={pair_l}
 xs_rep g_rep xb.xdut.xtune.rp vdd 0 vt_sense w={pair_w} l={pair_l}
 
 .control
-op
-let vb = v(xb.xdut.vb)
-let va = v(xb.xdut.va)
-let tia_mv = 1e3 * (vb - v(g_tia))
-let pd_in_mv = 1e3 * (vb - v(g_pd_in))
-let pd_fb_mv = 1e3 * (vb - v(g_pd_fb))
-let replica_mv = 1e3 * (vb - v(g_rep))
-let vx_v = v(in)
-let vx_copy_v = v(xb.xdut.vx)
-let vo1_v = v(xb.xdut.vo1)
-let out_v = v(out)
+save v(xb.xdut.vb) v(xb.xdut.va) v(g_tia) v(g_pd_in) v(g_pd_fb) v(g_rep) v(in) v(xb.xdut.vx) v(xb.xdut.vo1) v(out)
+tran 50n 28u 0 100n
+meas tran vb find v(xb.xdut.vb) at=28u
+meas tran va find v(xb.xdut.va) at=28u
+meas tran gate_tia find v(g_tia) at=28u
+meas tran gate_pd_in find v(g_pd_in) at=28u
+meas tran gate_pd_fb find v(g_pd_fb) at=28u
+meas tran gate_rep find v(g_rep) at=28u
+meas tran vx_v find v(in) at=28u
+meas tran vx_copy_v find v(xb.xdut.vx) at=28u
+meas tran vo1_v find v(xb.xdut.vo1) at=28u
+meas tran out_v find v(out) at=28u
+let tia_mv = 1e3 * (vb - gate_tia)
+let pd_in_mv = 1e3 * (vb - gate_pd_in)
+let pd_fb_mv = 1e3 * (vb - gate_pd_fb)
+let replica_mv = 1e3 * (vb - gate_rep)
+let ma_tia_mv = 1e3 * (va - gate_tia)
 let va_v = va
 let vb_v = vb
-let ma_tia_mv = 1e3 * (va - v(g_tia))
+let ga_over_g = ma_tia_mv / (1e3 * (va - vb))
 echo "va_v = $&va_v"
 echo "vb_v = $&vb_v"
 echo "vx_v = $&vx_v"
@@ -54,5 +61,6 @@ echo "tia_mv = $&tia_mv"
 echo "pd_in_mv = $&pd_in_mv"
 echo "pd_fb_mv = $&pd_fb_mv"
 echo "replica_mv = $&replica_mv"
+echo "ga_over_g = $&ga_over_g"
 .endc
 .end

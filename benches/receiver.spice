@@ -3,8 +3,8 @@
 + params: test=0 diffusion=0.3 acmag=0 rshunt=100meg
 xpd in vss light photodiode test={test} diffusion={diffusion} acmag={acmag}
 
-* smu-class reference source
-iref vss iref 10u
+* smu-class reference source, applied with vdd by the tester
+giref vss iref vdd vss {10u / vdd}
 rref iref vss {rshunt}
 
 * next stage and tester

@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("cells/tia.spice", "cells/pd_stage.spice", "cells/tune_loop.spice", "cells/visoran.spice")
 FIXTURES = ("benches/photodiode.spice", "benches/controls.spice", "benches/receiver.spice")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# ngspice goes on after a failed operating point with whatever source stepping left behind
+OP_FAILURES = ("source stepping failed", "Transient op failed", "could not be simulated", "timestep too small",
+               "Timestep too small")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -49,13 +52,15 @@ def _spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(corner, body, temp=None, supplies=None, title="visoran command bench"):
+def deck(corner, body, temp=None, supplies=None, title="visoran command bench", parents=None):
     """A whole deck: the corner's header and cells, the parents and fixtures, then the body.
 
-    temp and supplies (a dict such as {"vdd": 3.3, "vddd": 1.2}) override the corner's.
+    temp and supplies (a dict such as {"vdd": 3.3, "vddd": 1.2}) override the corner's, and
+    parents maps a parent's path to text that stands in for it.
     """
     parts = [title, corner.header.read_text(), corner.netlist.read_text()]
-    parts += [(ROOT / name).read_text() for name in PARENTS + FIXTURES]
+    parents = parents or {}
+    parts += [parents.get(name) or (ROOT / name).read_text() for name in PARENTS + FIXTURES]
     if temp is not None:
         parts.append(f".temp {temp}")
     for name, value in (supplies or {}).items():
@@ -77,6 +82,9 @@ def run(corner, name, text, wanted):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / (name + '.log')}")
+    for symptom in OP_FAILURES:
+        if symptom in log:
+            raise SimError(f"{name}: an operating point failed ({symptom}), see {folder / (name + '.log')}")
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
@@ -97,9 +105,9 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0):
     values.update(params)
     lines = [".param " + " ".join(f"{key}={value}" for key, value in values.items()),
              ".option method=gear reltol=1e-4",
-             "vdd vdd 0 {vdd}",
-             "vddd vddd 0 {vddd}",
-             "vlight light 0 {iph}",
+             "vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
+             "vddd vddd 0 dc {vddd} pwl(0 0 1u 0 2u {vddd})",
+             "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})",
              "xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 static_controls"
              " trim={trim} zcode={zcode} test={test}",
              "xb in out atb vdd 0 vddd light t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj receiver_bench"
@@ -110,6 +118,90 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0):
     return "\n".join(lines)
 
 
+def settle(corner, params, name="settle", temp=None, supplies=None, parents=None, body_head=""):
+    """Node voltages of the macro powered up in a transient, as .nodeset lines.
+
+    The whole macro has no operating point that Newton finds from zero, so every
+    operating point of a command bench starts from the state that a power-up reaches.
+    """
+    control = "\n".join(["tran 10n 20u 19.95u 10n", "set wr_singlescale", "set wr_vecnames",
+                          "wrdata settle.txt all"])
+    text = deck(corner, body_head + receiver(params, control), temp=temp, supplies=supplies,
+                title="visoran power-up", parents=parents)
+    run(corner, name, text, ())
+    rows = [line.split() for line in (corner.folder / name / "settle.txt").read_text().splitlines() if line.strip()]
+    if len(rows) < 2:
+        raise SimError(f"{name} wrote no state")
+    names, last = rows[0], rows[-1]
+    if len(names) != len(last):
+        raise SimError(f"{name} wrote a garbled state")
+    lines = [f".nodeset v({node})={float(value):.6g}" for node, value in zip(names, last)
+             if node != "time" and "#" not in node]
+    if not any(line.startswith(".nodeset v(xb.xdut.vb)") for line in lines):
+        raise SimError(f"{name} state has no Vb")
+    return "\n".join(lines)
+
+
 def echo(*names):
     """Control lines that print vectors as figures."""
     return "\n".join(f'echo "{name} = $&{name}"' for name in names)
+
+
+CONTROL_LINES = ("t0", "t1", "t2", "t3", "t4", "zon", "z0", "z1", "z2", "tap", "inj")
+EDGE = 20e-9
+
+
+def control_bits(trim=16, zcode=0, test=0, **_):
+    """The eleven control lines as rx_ctrl drives them for a pin state."""
+    trim, zcode, test = int(trim), int(zcode), int(test)
+    normal = 1 - test
+    bits = {f"t{bit}": (trim >> bit) & 1 for bit in range(5)}
+    bits.update({f"z{bit}": normal * ((zcode >> bit) & 1) for bit in range(3)})
+    bits.update({"zon": normal * int(zcode > 0), "tap": test, "inj": test * (1 - (zcode & 1))})
+    return bits
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value}" for time, value in points) + ")"
+
+
+def schedule(steps, probes, end_guard=0.2e-6, window=1.0e-6, step=20e-9, rshunt="100meg"):
+    """Body of a transient that powers the macro up and then walks through pin states.
+
+    steps is a list of (start time, state) with the first at 0; state holds trim, zcode, test
+    and iph. Each probe is averaged over the last window of each state, as a tester reads it
+    once the state has settled, and printed as NAME_K for state K.
+    """
+    ends = [start for start, _ in steps[1:]]
+    stop = ends[-1] + 4e-6 if ends else 20e-6
+    ends.append(stop)
+    light = [(0.0, 0)]
+    patterns = {line: [(0.0, control_bits(**steps[0][1])[line])] for line in CONTROL_LINES}
+    for start, state in steps:
+        if start > 0:
+            for line in CONTROL_LINES:
+                previous = patterns[line][-1][1]
+                patterns[line] += [(start, previous), (start + EDGE, control_bits(**state)[line])]
+        previous = light[-1][1]
+        light += [(max(start, 5e-6), previous), (max(start, 5e-6) + 50e-9, state.get("iph", 0))]
+    lines = [".option method=gear reltol=1e-4",
+             "vdd vdd 0 pwl(0 0 2u {vdd})",
+             "vddd vddd 0 pwl(0 0 1u {vddd})",
+             f"vlight light 0 {_pwl(light)}"]
+    for line in CONTROL_LINES:
+        lines += [f"vpattern_{line} pattern_{line} 0 {_pwl(patterns[line])}",
+                  f"bset_{line} set_{line} 0 v = v(vddd) * v(pattern_{line})",
+                  f"xa_{line} mid_{line} set_{line} vddd 0 sg13g2_inv_1",
+                  f"xb_{line} {line} mid_{line} vddd 0 sg13g2_inv_1"]
+    # the schedule gives the light itself, so the photodiode takes no test-mode share off it
+    lines.append("xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) +
+                 f" receiver_bench test=0 diffusion=0.3 rshunt={rshunt}")
+    control = [".control", "save " + " ".join(f"v({probe})" for probe in probes),
+               f"tran {step:.3g} {stop:.9g} 0 {step:.3g}"]
+    for index, end in enumerate(ends):
+        for probe in probes:
+            name = f"{probe.split('.')[-1]}_{index}"
+            control += [f"meas tran {name} avg v({probe}) from={end - end_guard - window:.9g} to={end - end_guard:.9g}",
+                        f'echo "{name} = $&{name}"']
+    control.append(".endc")
+    return "\n".join(lines + control)

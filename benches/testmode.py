@@ -7,44 +7,32 @@ from benches import sim
 IINJ = 5e-6
 
 
-def readings_control(prefix=""):
-    """Four operating points: normal dark and lit at 5 uA, test mode dark and injected."""
-    return f"""
-op
-let {prefix}out_dark = v(out)
-alterparam iph=5e-6
-reset
-op
-let {prefix}out_lit = v(out)
-alterparam iph=0
-alterparam test=1
-alterparam zcode=1
-reset
-op
-let {prefix}atb_dark = v(atb)
-alterparam zcode=0
-reset
-op
-let {prefix}atb_inj = v(atb)
-"""
+# normal mode dark and at 5 uA, then test mode dark (zsel[0] high) and injected
+STEPS = [(0.0, {"trim": 16}),
+         (12e-6, {"trim": 16, "iph": 5e-6}),
+         (16e-6, {"trim": 16, "test": 1, "zcode": 1}),
+         (20e-6, {"trim": 16, "test": 1, "zcode": 0})]
+
+
+def readings(corner, shunt):
+    """Bench-source and test-mode readings at code 16 in one powered-up transient."""
+    body = sim.schedule(STEPS, ("out", "atb"), rshunt=shunt)
+    text = sim.deck(corner, body, title="visoran testmode")
+    values = sim.run(corner, f"testmode_{shunt}", text, ("out_0", "out_1", "atb_2", "atb_3"))
+    return {"out_dark": values["out_0"], "out_lit": values["out_1"],
+            "atb_dark": values["atb_2"], "atb_inj": values["atb_3"]}
+
+
+def error(values):
+    bench = (values["out_dark"] - values["out_lit"]) / IINJ
+    tested = (values["atb_dark"] - values["atb_inj"]) / IINJ
+    return bench, tested, 100.0 * (tested - bench) / bench
 
 
 def main():
     corner = sim.Corner()
-    names = ("out_dark", "out_lit", "atb_dark", "atb_inj")
-    figures = {}
-    for label, shunt in (("", "100meg"), ("g_", "1g")):
-        control = readings_control() + sim.echo(*names)
-        text = sim.deck(corner, sim.receiver({"trim": 16}, control, rshunt=shunt), title="visoran testmode")
-        figures[label] = sim.run(corner, f"testmode{label.strip('_')}", text, names)
-
-    def error(values):
-        bench = (values["out_dark"] - values["out_lit"]) / IINJ
-        tested = (values["atb_dark"] - values["atb_inj"]) / IINJ
-        return bench, tested, 100.0 * (tested - bench) / bench
-
-    bench, tested, err = error(figures[""])
-    _, _, err_1g = error(figures["g_"])
+    bench, tested, err = error(readings(corner, "100meg"))
+    _, _, err_1g = error(readings(corner, "1g"))
     print(f"zt_bench_kohm = {bench / 1e3:.4f}")
     print(f"zt_test_kohm = {tested / 1e3:.4f}")
     print(f"err_pct = {err:.4f}")
@@ -56,6 +44,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except sim.SimError as error:
-        print(f"testmode: {error}", file=sys.stderr)
+    except sim.SimError as error_:
+        print(f"testmode: {error_}", file=sys.stderr)
         sys.exit(1)

@@ -11,34 +11,32 @@ TRIM_VDDD = 1.2
 FULL_SCALE = 10e-6
 
 
-def test_mode_control():
-    """Dark and injected ATB readings at codes A and B."""
-    lines = ["alterparam test=1"]
-    for side, code in (("a", trim.CODE_A), ("b", trim.CODE_B)):
-        lines += [f"alterparam trim={code}", "alterparam zcode=1", "reset", "op", f"let dark_{side} = v(atb)",
-                  "alterparam zcode=0", "reset", "op", f"let inj_{side} = v(atb)"]
-    return "\n".join(lines) + "\n" + sim.echo("dark_a", "inj_a", "dark_b", "inj_b")
-
-
-def transimpedance_control():
-    """Dark and full-scale OUT in normal mode at the deck's code."""
-    return "\n".join(["op", "let out_dark = v(out)", f"alterparam iph={FULL_SCALE}", "reset", "op",
-                      "let out_lit = v(out)", f"let zt_kohm = (out_dark - out_lit) / {FULL_SCALE} / 1e3",
-                      sim.echo("out_dark", "out_lit", "zt_kohm")])
-
-
 def readings(corner):
-    body = sim.receiver({"trim": 16}, test_mode_control())
-    text = sim.deck(corner, body, temp=TRIM_TEMP, supplies={"vdd": TRIM_VDD, "vddd": TRIM_VDDD},
-                    title="visoran trim readings")
-    values = sim.run(corner, "readings", text, ("dark_a", "inj_a", "dark_b", "inj_b"))
-    return trim.Readings(iinj=5e-6, vdd=TRIM_VDD, **values)
+    """Dark and injected ATB readings at codes A and B at 27 C and 3.3 V, as the tester takes them.
+
+    zsel[0] high holds the injector off in test mode.
+    """
+    steps = [(0.0, {"trim": trim.CODE_A, "test": 1, "zcode": 1}),
+             (12e-6, {"trim": trim.CODE_A, "test": 1, "zcode": 0}),
+             (16e-6, {"trim": trim.CODE_B, "test": 1, "zcode": 1}),
+             (24e-6, {"trim": trim.CODE_B, "test": 1, "zcode": 0})]
+    text = sim.deck(corner, sim.schedule(steps, ("atb",)), temp=TRIM_TEMP,
+                    supplies={"vdd": TRIM_VDD, "vddd": TRIM_VDDD}, title="visoran trim readings")
+    values = sim.run(corner, "readings", text, ("atb_0", "atb_1", "atb_2", "atb_3"))
+    return trim.Readings(dark_a=values["atb_0"], inj_a=values["atb_1"], dark_b=values["atb_2"],
+                         inj_b=values["atb_3"], iinj=5e-6, vdd=TRIM_VDD)
 
 
-def transimpedance(corner, code, name):
-    body = sim.receiver({"trim": code}, transimpedance_control())
-    text = sim.deck(corner, body, title=f"visoran transimpedance at code {code}")
-    return sim.run(corner, name, text, ("zt_kohm",))["zt_kohm"]
+def transimpedance(corner, trimmed):
+    """Dark and full-scale OUT at the trimmed code, then at mid-scale, at the corner."""
+    steps = [(0.0, {"trim": trimmed}),
+             (12e-6, {"trim": trimmed, "iph": FULL_SCALE}),
+             (16e-6, {"trim": trim.MID_CODE}),
+             (24e-6, {"trim": trim.MID_CODE, "iph": FULL_SCALE})]
+    text = sim.deck(corner, sim.schedule(steps, ("out",)), title="visoran transimpedance")
+    values = sim.run(corner, "transimpedance", text, ("out_0", "out_1", "out_2", "out_3"))
+    return ((values["out_0"] - values["out_1"]) / FULL_SCALE / 1e3,
+            (values["out_2"] - values["out_3"]) / FULL_SCALE / 1e3)
 
 
 def main():
@@ -47,8 +45,9 @@ def main():
     print(f"trim_code = {result.code}")
     print(f"trim_exact = {result.exact:.3f}")
     print(f"zs_kohm = {result.zs / 1e3:.4f}")
-    print(f"zt_kohm = {transimpedance(corner, result.code, 'trimmed'):.4f}")
-    print(f"zt_mid_kohm = {transimpedance(corner, trim.MID_CODE, 'mid'):.4f}")
+    trimmed, mid = transimpedance(corner, result.code)
+    print(f"zt_kohm = {trimmed:.4f}")
+    print(f"zt_mid_kohm = {mid:.4f}")
     return 0
 
 

@@ -27,7 +27,9 @@ def main():
     if not 1 <= code <= 7:
         raise sim.SimError(f"zero code {code} is not one of 1 to 7")
     trimmed = trim.solve(readings(corner))
-    body = sim.receiver({"trim": trimmed.code, "zcode": code}, zero_control(), acmag=1)
+    params = {"trim": trimmed.code, "zcode": code}
+    state = sim.settle(corner, params)
+    body = state + "\n" + sim.receiver(params, zero_control(), acmag=1)
     text = sim.deck(corner, body, title=f"visoran zero at code {code}")
     fz = sim.run(corner, "zero", text, ("fz_hz",))["fz_hz"]
     nominal = 1.0 / (2 * math.pi * UNIT_F * (1 + code) * R_NOMINAL)

@@ -1,0 +1,247 @@
+Design failures
+===============
+
+Each entry gives the symptom, the cause and the fix. Figures come from the block or whole-macro
+testbench named in the entry.
+
+IREF pin above its level at the slow corner
+-------------------------------------------
+
+Symptom
+   The IREF pin sits at 1.043 V at tt and 1.107 V at the slow corner (ss, 3.0 V, -40 C), against
+   0.9 V planned and a 1.1 V limit (testbench ctrl_block).
+Cause
+   The mirror unit shared by test_inj and bias (w=5u l=5u) needs more gate voltage at 10 uA than the
+   level table assumed.
+Fix
+   Not fixed yet. A wider unit (about w=6.5u) must change in test_inj and bias together. The loss
+   into the 100 Mohm source shunt is 0.11%, against the 0.1% line of the budget.
+
+Injector ratio with a single input unit
+---------------------------------------
+
+Symptom
+   One 25 um2 input unit gives about 0.9% sigma on the 2:1 injector ratio.
+Cause
+   VT mismatch of one small device.
+Fix
+   The IREF input is 64 units (eight strings of eight) and the injector 32, each with the W/L of one
+   unit. A 10-seed mismatch run of ctrl_block at tt gave 0.14% sigma.
+
+Reset missed in d_cosim
+-----------------------
+
+Symptom
+   Every rx_ctrl output stayed unknown (0 V at the bridges) with RST_N low from time 0.
+Cause
+   A level present at time zero gives Icarus no negative edge, so the asynchronous reset never runs.
+Fix
+   The testbenches drive RST_N high once VDDD is up and then pulse it low.
+
+Clock edge split by the bridge band
+-----------------------------------
+
+Symptom
+   One CLK transition was seen as two edges.
+Cause
+   An adc_bridge with a band between in_low and in_high turns 0 to X to 1 into two events.
+Fix
+   The clock bridge uses one threshold (in_low equal to in_high).
+
+Measure named as an event node
+------------------------------
+
+Symptom
+   A printed skew figure was a list of unrelated numbers.
+Cause
+   The measure name d_zon was also a digital event node of the deck.
+Fix
+   Measures of delay are named dly_*.
+
+Tap resistance window
+---------------------
+
+Symptom
+   The ATB tap measures 5.3 to 6.1 kohm over corners, so the 10 Mohm meter reads OUT 0.053 to 0.061%
+   low.
+Cause
+   The tap must stay at 5 kohm or more to keep the margin of the PD loop with 10 pF on ATB.
+Fix
+   None needed. The meter load scales every test-mode transimpedance by about 0.06%, which lies far
+   inside the 1.5% of the test-mode row and moves the trimmed transimpedance by the same amount.
+
+Pair nonlinearity against a half-scale replica
+----------------------------------------------
+
+Symptom
+   The whole macro at tt read 115 kohm in the func testbench. The first stage alone read 108.9 kohm
+   from dark to 10 uA while the replica was tuned to 100 kohm.
+Cause
+   A lone mos_pair at Va = 2.99 V and Vb = 2.71 V has a chord resistance of 98.6 kohm over 0.5 V and
+   107.1 kohm over 1.1 V. The two devices have different gate drive and so different mobility
+   degradation, and the even-order term that remains grows with the swing. The replica string drew
+   Vx/260 kohm, so the loop tuned the pairs at half scale.
+Fix
+   The bottom segment of the trim_ref string is cut to 15 kohm. The string is then 135 kohm and draws
+   the full-scale 10 uA, and the tap resistance from the top, which sets R, is unchanged. The func
+   testbench at tt then reads 104.7 kohm (first stage 101.4 kohm). The nonlinearity itself is not
+   fixed, so the test-mode readings at 5 uA still see the half-scale chord.
+
+Differencing error of the second OTRA
+-------------------------------------
+
+Symptom
+   OUT sits 33 to 62 mV below VO1 at full scale in the func testbench, a Kp of 1.03 to 1.06.
+Cause
+   The OTRA balances its inputs only to a differencing error of about 0.5 to 0.8%, and the second OTRA
+   carries the device currents of two pairs, about seven times the signal.
+Fix
+   Not fixed yet. Cascoded supply devices and copies and a low-voltage cascode mirror brought an
+   earlier 86 mV down to this figure. The 0.05% sigma of the budget needs more work on the input stage.
+
+OTRA operating point
+--------------------
+
+Symptom
+   Every operating point of the whole macro failed gmin and source stepping and the transient
+   operating point ("timestep too small").
+Cause
+   The regulated inputs, the tuning loop and the level-shifter latches give Newton no path from zero.
+Fix
+   Each command bench powers the macro up in a 20 us transient and starts its operating points from
+   the node voltages reached (as .nodeset lines). The ovd, idd, func and startup decks are transient
+   testbenches.
+
+IREF forced into an unpowered macro
+-----------------------------------
+
+Symptom
+   With the 10 uA IREF source on from time zero, the IREF pin rose to 16 V before VDD, IN was pulled
+   to -0.89 V and the first OTRA stayed latched with its input junctions forward biased. Other runs
+   stopped with "timestep too small" during the VDD ramp.
+Cause
+   With VDD off, the IREF cascode has no gate drive, so the current charges the pin and the mirror
+   gates, and the injector strings then sink milliamperes from IN through the off switch.
+Fix
+   The testbench source follows VDD, as a tester applies IREF after the supply. The macro itself
+   does not yet tolerate IREF ahead of VDD, and that case is listed as open.
+
+Bench photodiode sinking an ampere
+----------------------------------
+
+Symptom
+   IN sat at -0.89 V in the dark and the photodiode sank 3.3 mA.
+Cause
+   A parameter in braces inside the expression of a B source, {1 - diffusion}, was not evaluated as
+   written.
+Fix
+   The expression is written as (1 - {diffusion}), and the photodiode has a junction so that IN can
+   not be driven far below VSS.
+
+Node-name clash in the OTRA
+---------------------------
+
+Symptom
+   Nonsense operating point with 1.4 mA of supply current.
+Cause
+   The bias node and the degeneration node of the n-side copy were both named cn.
+Fix
+   The bias node was renamed.
+
+OTRA inputs at unequal drain voltages
+-------------------------------------
+
+Symptom
+   OUT 86 mV below VO1 at full scale in the path testbench.
+Cause
+   The supply devices, copies and mirror ran at unequal drain voltages.
+Fix
+   Cascodes on the supply devices and copies and a low-voltage cascode mirror (OUT 16 mV low in the
+   path testbench).
+
+Input shift from DIBL
+---------------------
+
+Symptom
+   V(IN) moved 4.9 mV from dark to 10 uA.
+Cause
+   DIBL in the 0.5 um common-gate devices while their drains move 0.24 V.
+Fix
+   L = 1 um (1.8 to 2.2 mV).
+
+Input resistance coupled through the common-gate bias
+-----------------------------------------------------
+
+Symptom
+   1.1 kohm input resistance at 1 MHz with coupling from p to n.
+Cause
+   Miller coupling from the common-gate drains into the shared gate node g1.
+Fix
+   3.75 pF on g1 (260 ohm at 1 MHz). The 50 ohm target to 5 MHz is still missed (630 to 660 ohm at
+   5 MHz in the path testbench).
+
+Zero array loading the p input
+------------------------------
+
+Symptom
+   At zero code 7 OUT swung between 1.1 and 1.8 V.
+Cause
+   About 340 ohm of total switch resistance let the array load the p input directly.
+Fix
+   Switches with a constant RC of 8 ns a group, 1.5 kohm at code 7.
+
+Inner regulation loop of the OTRA input
+---------------------------------------
+
+Symptom
+   A 1 uA step at code 0 made the path oscillate although the margins at the output breaks read 70 and
+   64 degrees.
+Cause
+   The input regulation loop had 10 degrees of margin at 26 MHz, which a break at the output does not
+   see.
+Fix
+   1.35 pF on nb and 0.34 pF on each common-gate drain (46 degrees with 3.2 pF at IN, 56 degrees with
+   the array).
+
+Replica latch with Vb above Va
+------------------------------
+
+Symptom
+   With Vb forced to 3.4 V for 12 us at 3.6 V, Vb stayed at 3.6 V with the replica output at 3.56 V
+   after release (tune_block testbench, before the clamp).
+Cause
+   Vb above Va makes the pair negative and the replica loop positive.
+Fix
+   A clamp in tune_loop: a pMOS diode one VSG below Va sets the gate of a 40-unit pMOS from Vb to VSS,
+   so Vb stops 40 to 90 mV below Va. The loop locks again within 2 us of release.
+
+Slow tuning-loop start-up
+-------------------------
+
+Symptom
+   Vb took 10 to 13 us to settle at ff with 5.4 pF of Miller capacitance.
+Cause
+   While Vb is low the replica output sits only about 0.3 V above the tap and the OTA slews linearly.
+Fix
+   Cc of 4 pF.
+
+Replica loop margin
+-------------------
+
+Symptom
+   54.8 degrees at ss and -40 C.
+Cause
+   Va had only gate capacitance behind the OTA output, so the channel of Ma moved Va at the replica
+   crossover.
+Fix
+   9.6 pF on Va (59 to 60 degrees in the tune_loop_pm testbench).
+
+Va follows VDD at the cold slow corner
+--------------------------------------
+
+Symptom
+   Va reaches 2.997 V at 3.0 V and -40 C instead of clamping at VDD - 0.2 V.
+Cause
+   The Va OTA output swings to the rail, and nothing limits Va.
+Fix
+   Not fixed yet. A pMOS clamp on Va referred to VDD is the candidate.
