@@ -1,7 +1,5 @@
 """-3 dB bandwidth of OUT over the photocurrent, zero off, diffusion 0."""
 
-import sys
-
 from benches import sim
 
 CONTROL = """
@@ -27,21 +25,9 @@ vpd_ref pd_ref 0 0
 
 
 def main():
-    corner = sim.Corner()
-    params = {key: corner.param(key, default) for key, default in
-              (("trim", 16), ("zcode", 0), ("test", 0), ("iph", 0.0))}
-    state = sim.settle(corner, params)
-    names = ("zt_lf_kohm", "bw_mhz", "peaking_db", "pd_f3db_mhz")
-    body = state + REFERENCE + sim.receiver(params, CONTROL + sim.echo(*names), diffusion=0, acmag=1)
-    figures = sim.run(corner, "ac", sim.deck(corner, body, title="visoran ac"), names)
-    for name in names:
-        print(f"{name} = {figures[name]:.4f}")
+    sim.small_signal("ac", CONTROL, ("zt_lf_kohm", "bw_mhz", "peaking_db", "pd_f3db_mhz"), extra=REFERENCE)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except sim.SimError as error:
-        print(f"ac: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "ac")

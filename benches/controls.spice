@@ -4,9 +4,11 @@ eset d 0 vddd 0 {bit}
 xa m d vddd vss sg13g2_inv_1
 xb y m vddd vss sg13g2_inv_1
 
-* bench leakage, so that the inner node is defined while vddd is still off
+* bench leakage and wire load, so that the inner node is defined while vddd is still off
 rm m vss 1g
 ry y vss 1g
+cm m vss 2f
+cy y vss 10f
 .ends
 
 .subckt static_controls t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd vss params: trim=16 zcode=0 test=0

@@ -10,7 +10,7 @@ visoran idd
 
 .param trim=16 zcode=0 test=0 iph=0
 vdd vdd 0 pwl(0 0 2u {vdd})
-vddd vddd 0 pwl(0 0 1u 0 2u {vddd})
+vddd vddd 0 pwl(0 0 1u {vddd})
 vlight light 0 {iph}
 xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 static_controls trim={trim} zcode={zcode} test={test}
 xb in out atb vdd 0 vddd light t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj receiver_bench test={test} diffusion=0.3

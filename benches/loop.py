@@ -1,8 +1,5 @@
 """Loop gain of the four feedback loops by Tian's double injection."""
 
-import re
-import sys
-
 from benches import sim
 
 # parent, instance, terminal, and whether that instance drives the break (else it is fed by it)
@@ -111,8 +108,7 @@ def control(nodes, texts):
 def main():
     corner = sim.Corner()
     texts, nodes = instrumented(corner)
-    params = {key: corner.param(key, default) for key, default in
-              (("trim", 16), ("zcode", 0), ("test", 0), ("iph", 0.0))}
+    params = sim.pin_state(corner)
     injections = ".param " + " ".join(f"vinj_{loop}=0 iinj_{loop}=0" for loop in BREAKS) + "\n"
     state = sim.settle(corner, params, parents=texts, body_head=injections)
     body = injections + state + "\n" + sim.receiver(params, control(nodes, texts))
@@ -126,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except sim.SimError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "loop")

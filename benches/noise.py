@@ -1,7 +1,5 @@
 """Input-referred noise from 10 kHz to 5 MHz, dark, zero off, diffusion 0."""
 
-import sys
-
 from benches import sim
 
 CONTROL = """
@@ -14,21 +12,9 @@ let out_rms_uv = onoise_total * 1e6
 
 
 def main():
-    corner = sim.Corner()
-    params = {key: corner.param(key, default) for key, default in
-              (("trim", 16), ("zcode", 0), ("test", 0), ("iph", 0.0))}
-    state = sim.settle(corner, params)
-    names = ("in_rms_na", "out_rms_uv")
-    body = state + "\n" + sim.receiver(params, CONTROL + sim.echo(*names), diffusion=0, acmag=1)
-    figures = sim.run(corner, "noise", sim.deck(corner, body, title="visoran noise"), names)
-    for name in names:
-        print(f"{name} = {figures[name]:.4f}")
+    sim.small_signal("noise", CONTROL, ("in_rms_na", "out_rms_uv"))
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except sim.SimError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "noise")

@@ -11,7 +11,7 @@ visoran ovd
 * full scale once the tuning loop has settled after power-up
 .param trim=16 zcode=0 test=0 iph=10u
 vdd vdd 0 pwl(0 0 2u {vdd})
-vddd vddd 0 pwl(0 0 1u 0 2u {vddd})
+vddd vddd 0 pwl(0 0 1u {vddd})
 vlight light 0 pwl(0 0 20u 0 20.05u {iph})
 xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 static_controls trim={trim} zcode={zcode} test={test}
 xb in out atb vdd 0 vddd light t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj receiver_bench diffusion=0.3

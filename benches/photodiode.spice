@@ -2,8 +2,6 @@
 .subckt photodiode k a light params: test=0 diffusion=0.3 acmag=0
 cj k a 2p
 rsh k a 1g
-djunction a k photojunction
-.model photojunction d(is=1f n=1 cjo=0)
 
 * drift and diffusion shares of the light
 bdrift k a i = (1 - {diffusion}) * max(v(light) - 5e-6 * {test}, 0)

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -148,7 +149,7 @@ def echo(*names):
 
 
 CONTROL_LINES = ("t0", "t1", "t2", "t3", "t4", "zon", "z0", "z1", "z2", "tap", "inj")
-EDGE = 20e-9
+EDGE = 100e-9
 
 
 def control_bits(trim=16, zcode=0, test=0, **_):
@@ -192,7 +193,9 @@ def schedule(steps, probes, end_guard=0.2e-6, window=1.0e-6, step=20e-9, rshunt=
         lines += [f"vpattern_{line} pattern_{line} 0 {_pwl(patterns[line])}",
                   f"bset_{line} set_{line} 0 v = v(vddd) * v(pattern_{line})",
                   f"xa_{line} mid_{line} set_{line} vddd 0 sg13g2_inv_1",
-                  f"xb_{line} {line} mid_{line} vddd 0 sg13g2_inv_1"]
+                  f"xb_{line} {line} mid_{line} vddd 0 sg13g2_inv_1",
+                  f"cmid_{line} mid_{line} 0 2f",
+                  f"cwire_{line} {line} 0 10f"]
     # the schedule gives the light itself, so the photodiode takes no test-mode share off it
     lines.append("xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) +
                  f" receiver_bench test=0 diffusion=0.3 rshunt={rshunt}")
@@ -205,3 +208,28 @@ def schedule(steps, probes, end_guard=0.2e-6, window=1.0e-6, step=20e-9, rshunt=
                         f'echo "{name} = $&{name}"']
     control.append(".endc")
     return "\n".join(lines + control)
+
+
+def pin_state(corner):
+    """The deck parameters that a corner's run sets, with their defaults."""
+    return {key: corner.param(key, default) for key, default in
+            (("trim", 16), ("zcode", 0), ("test", 0), ("iph", 0.0))}
+
+
+def small_signal(name, control, names, extra=""):
+    """Print the figures of a small-signal analysis about the powered-up operating point."""
+    corner = Corner()
+    params = pin_state(corner)
+    body = settle(corner, params) + "\n" + extra + receiver(params, control + echo(*names), diffusion=0, acmag=1)
+    figures = run(corner, name, deck(corner, body, title=f"visoran {name}"), names)
+    for key in names:
+        print(f"{key} = {figures[key]:.4f}")
+
+
+def bench_main(function, label, *errors):
+    """Run a command bench, and exit non-zero with the reason when a simulation or a figure fails."""
+    try:
+        sys.exit(function())
+    except (SimError,) + errors as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,7 +1,5 @@
 """Test-mode transimpedance against a 5 uA bench photocurrent at code 16."""
 
-import sys
-
 from benches import sim
 
 IINJ = 5e-6
@@ -42,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except sim.SimError as error_:
-        print(f"testmode: {error_}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "testmode")

@@ -1,7 +1,5 @@
 """Four-reading trim at 27 C and 3.3 V, then the transimpedance at the corner."""
 
-import sys
-
 from benches import sim
 from model import trim
 
@@ -52,8 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (sim.SimError, trim.TrimError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "trim", trim.TrimError)

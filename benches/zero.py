@@ -1,8 +1,6 @@
 """Lead-zero position of OUT over VO1 at the deck's zero code, after trim."""
 
 import math
-import sys
-
 from benches import sim
 from benches.trim import readings
 from model import trim
@@ -41,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (sim.SimError, trim.TrimError) as error:
-        print(f"zero: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "zero", trim.TrimError)

@@ -1,4 +1,3 @@
-* bias
 .subckt bias vgn vcn vx ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
 
 * 10 uA sinks, iref input units

@@ -1,4 +1,3 @@
-* trim_ref
 .subckt trim_ref top tap t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b vdd vss
 
 * string

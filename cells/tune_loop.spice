@@ -1,4 +1,3 @@
-* tune_loop
 .subckt tune_loop va vb vx ibrep ibota1 ibota2 ibva t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b vdd vss
 
 * replica

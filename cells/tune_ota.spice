@@ -1,4 +1,3 @@
-* tune_ota
 .subckt tune_ota inp inn out ib vdd vss
 
 * bias mirror

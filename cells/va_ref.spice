@@ -1,4 +1,3 @@
-* va_ref
 .subckt va_ref vx va vs ib vdd vss
 
 * sense sink, 5/8 of ib

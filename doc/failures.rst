@@ -135,8 +135,9 @@ Cause
    A parameter in braces inside the expression of a B source, {1 - diffusion}, was not evaluated as
    written.
 Fix
-   The expression is written as (1 - {diffusion}), and the photodiode has a junction so that IN can
-   not be driven far below VSS.
+   The expression is written as (1 - {diffusion}). A junction diode on the bench photodiode was tried
+   as well and dropped, because its internal node stopped transients at control edges with "timestep
+   too small".
 
 Node-name clash in the OTRA
 ---------------------------
@@ -245,3 +246,16 @@ Cause
    The Va OTA output swings to the rail, and nothing limits Va.
 Fix
    Not fixed yet. A pMOS clamp on Va referred to VDD is the candidate.
+
+Control lines stopping the transient
+------------------------------------
+
+Symptom
+   Whole-macro transients stopped with "timestep too small" at a node between two kit inverters of a
+   testbench control line, during the supply ramps or at a control edge.
+Cause
+   While VDDD ramps, the node between the inverters has no capacitance of its own in the netlist and
+   nothing holds it.
+Fix
+   The testbench control lines carry 2 fF inside and 10 fF of wire load on each line, VDDD ramps from
+   time zero in the static testbenches, and control edges take 100 ns in the tester schedules.
