@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below
-names its failing case, its severity, the fix taken in the plan and the test or run that covers it.
-A second reading of the plan added the cases S1 to S4. The figures come from the runs named, at the
+The architecture was reviewed before design work by reviewers who had no part in it. Each finding below
+names its failing case, its severity, the fix taken in the architecture and the test or run that covers it.
+A second reading of the architecture added the cases S1 to S4. The figures come from the runs named, at the
 typical corner (tt, 3.3 V, 27 C) on the schematic, unless a row says otherwise. "Not run yet" means
 that no simulation of the case exists yet.
 

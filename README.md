@@ -28,8 +28,8 @@ reference through a test mode.
 
 ## Results
 
-Figures from the sign-off run of this revision on the schematic (make signoff), with the bench
-and the corners that gave the worst value. Rows still open are listed in signoff/pending.
+Figures from the sign-off run of CI (make signoff) on the schematic, with the bench and the
+corners that gave the worst value. Rows still open are listed in signoff/pending.
 
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
@@ -38,16 +38,16 @@ and the corners that gave the worst value. Rows still open are listed in signoff
 | -3 dB bandwidth, zero off | 5 MHz or more | 9.0 to 13.7 MHz | ac, slow -40 C and fast 125 C | met |
 | VDD current, dark, code 16 | 1.5 mA or less | 1.158 mA | idd, tt | met |
 | Vb settling from a supply ramp | 20 us or less | 4.1 to 5.9 us | startup, fast -40 C and slow 125 C | met |
-| test-mode against bench source | within 1.5% | -0.43 to -0.01% | testmode, tt, slow and fast with mismatch | open (some runs gave no value) |
-| lead zero against nominal | within 15% | -9.4 to -3.5% at tt, -25 to -21% at slow | zero, codes 1 to 7 | open (slow) |
-| DC transimpedance after trim | 96 to 104 kohm | 114.4 kohm at tt, 27 C | trim | open |
+| test-mode against bench source | within 1.5% | -0.43 to +0.02% | testmode, tt, slow and fast with mismatch | open (2 of 30 runs gave no value) |
+| lead zero against nominal | within 15% | -9.4 to -3.5% at tt, -25.2% at slow | zero, codes 1 to 7 | open (slow, and 8 runs gave no value) |
+| DC transimpedance after trim | 96 to 104 kohm | 112.2 to 122.0 kohm | trim, tt and slow | open |
 | untrimmed transimpedance (stretch) | 80 to 120 kohm | 104.6 kohm at tt, 27 C | trim | printed |
 | input-referred noise | 8 nA rms or less | 19.3 nA rms | noise, slow 125 C | open |
 | phase margin, first OTRA | 55 degrees or more | 14.6 degrees least | loop, slow -40 C, 10 uA, code 7 | open |
 | phase margin, second OTRA | 55 degrees or more | 6.9 degrees least | loop, tt 125 C, dark, code 7 | open |
 | phase margin, replica OTRA | 55 degrees or more | 53.8 degrees least | loop, slow -40 C | open |
 | phase margin, tuning loop | 55 degrees or more | 9.8 degrees least | loop, slow -40 C | open |
-| least triode overdrive at full scale | 150 mV or more | 302 mV least | ovd, slow 125 C | open (cold runs) |
+| least triode overdrive at full scale | 150 mV or more | 302 mV least | ovd, slow 125 C | open (the tt -40 C run gave no value) |
 
 Every figure is a schematic figure: a transistor-level ngspice run of the cells in cells/ with
 junction areas and estimated wire loads. No figure comes from an extracted layout or from the model
