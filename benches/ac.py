@@ -25,7 +25,8 @@ vpd_ref pd_ref 0 0
 
 
 def main():
-    sim.small_signal("ac", CONTROL, ("zt_lf_kohm", "bw_mhz", "peaking_db", "pd_f3db_mhz"), extra=REFERENCE)
+    sim.small_signal("ac", CONTROL, ("zt_lf_kohm", "bw_mhz", "peaking_db", "pd_f3db_mhz"), extra=REFERENCE,
+                     channel=True)
     return 0
 
 

@@ -4,8 +4,8 @@ cj k a 2p
 rsh k a 1g
 
 * drift and diffusion shares of the light
-bdrift k a i = (1 - {diffusion}) * max(v(light) - 5e-6 * {test}, 0)
-bdiff 0 lag i = {diffusion} * max(v(light) - 5e-6 * {test}, 0)
+bdrift k a i = (1 - {diffusion}) * (1 - {test}) * max(v(light), 0)
+bdiff 0 lag i = {diffusion} * (1 - {test}) * max(v(light), 0)
 
 * 0.5 us diffusion lag
 rlag lag 0 1meg

@@ -14,6 +14,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # ngspice goes on after a failed operating point with whatever source stepping left behind
 OP_FAILURES = ("source stepping failed", "Transient op failed", "could not be simulated", "timestep too small",
                "Timestep too small")
+CHANNEL_SEGMENTS = 8
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -53,15 +54,73 @@ def _spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(corner, body, temp=None, supplies=None, title="visoran command bench", parents=None):
+def subcircuit(text, name):
+    """The lines of one subcircuit in a netlist, from .subckt to .ends."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise SimError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def channel_pair(text, segments=CHANNEL_SEGMENTS):
+    """mos_pair_channel: each device of mos_pair split into series segments along its channel.
+
+    A lumped PSP device is quasi-static, so the phase lag of a 40 um channel at high
+    frequency is missed. Outer junctions keep their areas, inner ones get none.
+    """
+    lines = subcircuit(text, "mos_pair").splitlines()
+    ports = lines[0].split()[2:]
+    body = [".subckt mos_pair_channel " + " ".join(ports)]
+    devices = 0
+    for line in lines[1:-1]:
+        fields = line.split("$")[0].split(";")[0].split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        try:
+            name, drain, gate, source, bulk, model = fields[:6]
+            values = dict(field.split("=", 1) for field in fields[6:])
+            length = values["l"].lower()
+        except (ValueError, KeyError):
+            raise SimError(f"mos_pair line is not a device with a length: {line.strip()!r}") from None
+        if not length.endswith("u"):
+            raise SimError(f"mos_pair device {name} has a length {length} not in um")
+        segment = float(length[:-1]) / segments
+        nodes = [drain] + [f"{name}_c{index}" for index in range(1, segments)] + [source]
+        for index in range(segments):
+            sizes = dict(values, l=f"{segment:.6g}u")
+            if index > 0:
+                sizes.update(ad="1e-30", pd="0")
+            if index < segments - 1:
+                sizes.update(**{"as": "1e-30", "ps": "0"})
+            body.append(f"{name}_{index} {nodes[index]} {gate} {nodes[index + 1]} {bulk} {model} " +
+                        " ".join(f"{key}={value}" for key, value in sizes.items()))
+        devices += 1
+    if devices != 2:
+        raise SimError(f"mos_pair has {devices} devices, not two")
+    body.append(".ends mos_pair_channel")
+    return "\n".join(body)
+
+
+def channelled(text):
+    """A parent whose pair instances use mos_pair_channel."""
+    return re.sub(r"(?im)^(x\S+\s.*\s)mos_pair[ \t]*$", r"\1mos_pair_channel", text)
+
+
+def deck(corner, body, temp=None, supplies=None, title="visoran command bench", parents=None, channel=False):
     """A whole deck: the corner's header and cells, the parents and fixtures, then the body.
 
-    temp and supplies (a dict such as {"vdd": 3.3, "vddd": 1.2}) override the corner's, and
-    parents maps a parent's path to text that stands in for it.
+    temp and supplies (a dict such as {"vdd": 3.3, "vddd": 1.2}) override the corner's,
+    parents maps a parent's path to text that stands in for it, and channel puts
+    segmented pairs in every parent.
     """
-    parts = [title, corner.header.read_text(), corner.netlist.read_text()]
+    netlist = corner.netlist.read_text()
+    parts = [title, corner.header.read_text(), netlist]
     parents = parents or {}
-    parts += [parents.get(name) or (ROOT / name).read_text() for name in PARENTS + FIXTURES]
+    texts = [parents.get(name) or (ROOT / name).read_text() for name in PARENTS]
+    if channel:
+        parts.append(channel_pair(netlist))
+        texts = [channelled(text) for text in texts]
+    parts += texts + [(ROOT / name).read_text() for name in FIXTURES]
     if temp is not None:
         parts.append(f".temp {temp}")
     for name, value in (supplies or {}).items():
@@ -119,7 +178,7 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0):
     return "\n".join(lines)
 
 
-def settle(corner, params, name="settle", temp=None, supplies=None, parents=None, body_head=""):
+def settle(corner, params, name="settle", temp=None, supplies=None, parents=None, body_head="", channel=False):
     """Node voltages of the macro powered up in a transient, as .nodeset lines.
 
     The whole macro has no operating point that Newton finds from zero, so every
@@ -128,7 +187,7 @@ def settle(corner, params, name="settle", temp=None, supplies=None, parents=None
     control = "\n".join(["tran 10n 20u 19.95u 10n", "set wr_singlescale", "set wr_vecnames",
                           "wrdata settle.txt all"])
     text = deck(corner, body_head + receiver(params, control), temp=temp, supplies=supplies,
-                title="visoran power-up", parents=parents)
+                title="visoran power-up", parents=parents, channel=channel)
     run(corner, name, text, ())
     rows = [line.split() for line in (corner.folder / name / "settle.txt").read_text().splitlines() if line.strip()]
     if len(rows) < 2:
@@ -216,12 +275,13 @@ def pin_state(corner):
             (("trim", 16), ("zcode", 0), ("test", 0), ("iph", 0.0))}
 
 
-def small_signal(name, control, names, extra=""):
+def small_signal(name, control, names, extra="", channel=False):
     """Print the figures of a small-signal analysis about the powered-up operating point."""
     corner = Corner()
     params = pin_state(corner)
-    body = settle(corner, params) + "\n" + extra + receiver(params, control + echo(*names), diffusion=0, acmag=1)
-    figures = run(corner, name, deck(corner, body, title=f"visoran {name}"), names)
+    body = settle(corner, params, channel=channel) + "\n" + extra + receiver(params, control + echo(*names),
+                                                                           diffusion=0, acmag=1)
+    figures = run(corner, name, deck(corner, body, title=f"visoran {name}", channel=channel), names)
     for key in names:
         print(f"{key} = {figures[key]:.4f}")
 

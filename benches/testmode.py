@@ -1,13 +1,13 @@
-"""Test-mode transimpedance against a 5 uA bench photocurrent at code 16."""
+"""Test-mode transimpedance against a 10 uA bench photocurrent at code 16."""
 
 from benches import sim
 
-IINJ = 5e-6
+IINJ = 10e-6
 
 
-# normal mode dark and at 5 uA, then test mode dark (zsel[0] high) and injected
+# normal mode dark and at 10 uA, then test mode dark (zsel[0] high) and injected
 STEPS = [(0.0, {"trim": 16}),
-         (12e-6, {"trim": 16, "iph": 5e-6}),
+         (12e-6, {"trim": 16, "iph": IINJ}),
          (16e-6, {"trim": 16, "test": 1, "zcode": 1}),
          (20e-6, {"trim": 16, "test": 1, "zcode": 0})]
 

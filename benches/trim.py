@@ -22,7 +22,7 @@ def readings(corner):
                     supplies={"vdd": TRIM_VDD, "vddd": TRIM_VDDD}, title="visoran trim readings")
     values = sim.run(corner, "readings", text, ("atb_0", "atb_1", "atb_2", "atb_3"))
     return trim.Readings(dark_a=values["atb_0"], inj_a=values["atb_1"], dark_b=values["atb_2"],
-                         inj_b=values["atb_3"], iinj=5e-6, vdd=TRIM_VDD)
+                         inj_b=values["atb_3"], iinj=FULL_SCALE, vdd=TRIM_VDD)
 
 
 def transimpedance(corner, trimmed):

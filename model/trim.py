@@ -13,6 +13,10 @@ CODE_A = 8
 CODE_B = 24
 TARGET_OHM = 99.45e3
 
+# a stuck trim bit (code 24 read at 16) gives a series term of 45% of Zc,
+# while input resistance and chord curvature stay under 2%
+ZS_LIMIT = 0.10
+
 READING_NAMES = ("dark_a", "inj_a", "dark_b", "inj_b")
 
 
@@ -90,6 +94,9 @@ def solve(readings):
         raise TrimError(f"codes {r.code_a} and {r.code_b} give reversed or equal transimpedances "
                         f"({z_a:.6g} and {z_b:.6g} ohm)")
     zs = z_a - zc * scale(r.code_a)
+    if abs(zs) > ZS_LIMIT * zc:
+        raise TrimError(f"series term {zs / 1e3:.4g} kohm is over {ZS_LIMIT:.0%} of the scaled "
+                        f"{zc / 1e3:.4g} kohm: no receiver has it, so a reading or a code is wrong")
 
     exact = MID_CODE + CODE_SPAN * ((r.target - zs) / zc - 1.0)
     code = int(math.floor(exact + 0.5))
@@ -147,6 +154,10 @@ def main(argv=None):
             text = handle.read()
     except OSError as error:
         print(f"visoran-trim: {error}", file=sys.stderr)
+        return 2
+    except UnicodeDecodeError as error:
+        print(f"visoran-trim: {args.readings} is not UTF-8 text (byte 0x{error.object[error.start]:02x} "
+              f"at offset {error.start})", file=sys.stderr)
         return 2
     try:
         result = solve(parse_readings(text))

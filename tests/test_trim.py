@@ -3,12 +3,12 @@ import pytest
 from model import trim
 from model.trim import Readings, TrimError, parse_readings, scale, solve
 
-IINJ = 5e-6
+IINJ = 10e-6
 VDD = 3.3
 TARGET = trim.TARGET_OHM
 
 
-def readings_for(zc, zs=0.0, dark=1.35, offset_a=0.0, offset_b=0.0, iinj=IINJ):
+def readings_for(zc, zs=0.0, dark=1.40, offset_a=0.0, offset_b=0.0, iinj=IINJ):
     """Readings of a receiver whose transimpedance at code T is zc scale(T) + zs."""
     values = {}
     for side, code, offset in (("a", trim.CODE_A, offset_a), ("b", trim.CODE_B, offset_b)):
@@ -73,6 +73,22 @@ def test_series_term_is_separated(zs):
     assert result.zc == pytest.approx(zc_for(11, zs), rel=1e-9)
 
 
+def test_series_term_past_any_receiver_is_refused():
+    with pytest.raises(TrimError, match="series term"):
+        solve(readings_for(zc_for(11, 12e3), zs=12e3))
+    with pytest.raises(TrimError, match="series term"):
+        solve(readings_for(zc_for(11, -12e3), zs=-12e3))
+
+
+def test_stuck_trim_bit_is_refused():
+    # code 24 read with bit 3 stuck low, so the b readings come from code 16
+    readings = readings_for(zc_for(16))
+    z_16 = zc_for(16) * scale(16)
+    readings.inj_b = readings.dark_b - IINJ * z_16
+    with pytest.raises(TrimError, match="series term"):
+        solve(readings)
+
+
 # ends of the code range
 
 def test_code_zero_is_reached():
@@ -85,8 +101,9 @@ def test_code_thirty_one_is_reached():
 
 @pytest.mark.parametrize("code", [-1, 32])
 def test_result_outside_the_range_is_refused(code):
+    # half the current keeps the code-24 reading of a 129 kohm receiver above 0 V
     with pytest.raises(TrimError, match="outside 0 to 31"):
-        solve(readings_for(zc_for(code)))
+        solve(readings_for(zc_for(code), iinj=IINJ / 2))
 
 
 # refusals
@@ -178,6 +195,14 @@ def test_command_line_refuses_with_the_reading_named(tmp_path, capsys):
     path.write_text(readings_text(readings))
     assert trim.main([str(path)]) != 0
     assert "dark_b and inj_b are reversed" in capsys.readouterr().err
+
+
+def test_command_line_refuses_a_file_that_is_not_utf8(tmp_path, capsys):
+    path = tmp_path / "readings.txt"
+    path.write_bytes(readings_text(readings_for(zc_for(25))).encode() + b"vdd_note = 3\xff\n")
+    assert trim.main([str(path)]) != 0
+    error = capsys.readouterr().err
+    assert "not UTF-8" in error and "0xff" in error
 
 
 def test_command_line_refuses_a_missing_file(tmp_path, capsys):
