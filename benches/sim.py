@@ -159,27 +159,61 @@ def run(corner, name, text, wanted):
     return {key: figures[key] for key in wanted}
 
 
-def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0):
-    """Body of a deck with the macro on its bench, static controls, and a control block."""
+RTL_MODEL = f'.model rx_ctrl_rtl d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rx_ctrl.vvp"]'
+CONTROL_LINES = ("t0", "t1", "t2", "t3", "t4", "zon", "z0", "z1", "z2", "tap", "inj")
+
+
+def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None):
+    """Body of a deck with the macro on its bench, its controls, and a control block.
+
+    The controls come from rx_ctrl behind static pins, or, for operating points, from
+    held, the line levels (0 or 1) that a transient of rx_ctrl left.
+    """
     values = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
     values.update(params)
     lines = [".param " + " ".join(f"{key}={value}" for key, value in values.items()),
              ".option method=gear reltol=1e-4",
              "vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
              "vddd vddd 0 dc {vddd} pwl(0 0 1u 0 2u {vddd})",
-             "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})",
-             "xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 static_controls"
-             " trim={trim} zcode={zcode} test={test}",
-             "xb in out atb vdd 0 vddd light t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj receiver_bench"
-             f" test={{test}} diffusion={diffusion} acmag={acmag} rshunt={rshunt}",
-             ".control",
-             control.strip(),
-             ".endc"]
+             "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})"]
+    if held is None:
+        lines += [RTL_MODEL,
+                  "xctl " + " ".join(CONTROL_LINES) + " vddd 0 static_controls"
+                  " trim={trim} zcode={zcode} test={test} start=2u"]
+    else:
+        lines.append("xctl " + " ".join(CONTROL_LINES) + " vddd 0 held_lines " +
+                     " ".join(f"b_{line}={held[line]}" for line in CONTROL_LINES))
+    lines += ["xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) + " receiver_bench"
+              f" test={{test}} diffusion={diffusion} acmag={acmag} rshunt={rshunt}",
+              ".control",
+              control.strip(),
+              ".endc"]
     return "\n".join(lines)
 
 
+class State:
+    """A powered-up state: .nodeset lines for the analog nodes, and the control line levels."""
+
+    def __init__(self, nodesets, lines):
+        self.nodesets = nodesets
+        self.lines = lines
+
+
+def line_levels(values, vddd):
+    """Logic levels of the control lines, each within 10% of a rail."""
+    levels = {}
+    for line in CONTROL_LINES:
+        if line not in values:
+            raise SimError(f"the state has no control line {line}")
+        share = values[line] / vddd
+        if 0.1 < share < 0.9:
+            raise SimError(f"control line {line} sits at {values[line]:.3g} V, between the rails")
+        levels[line] = int(share >= 0.9)
+    return levels
+
+
 def settle(corner, params, name="settle", temp=None, supplies=None, parents=None, body_head="", channel=False):
-    """Node voltages of the macro powered up in a transient, as .nodeset lines.
+    """The macro powered up in a transient with rx_ctrl, as a State.
 
     The whole macro has no operating point that Newton finds from zero, so every
     operating point of a command bench starts from the state that a power-up reaches.
@@ -195,11 +229,12 @@ def settle(corner, params, name="settle", temp=None, supplies=None, parents=None
     names, last = rows[0], rows[-1]
     if len(names) != len(last):
         raise SimError(f"{name} wrote a garbled state")
-    lines = [f".nodeset v({node})={float(value):.6g}" for node, value in zip(names, last)
-             if node != "time" and "#" not in node]
+    values = {node: float(value) for node, value in zip(names, last)}
+    lines = [f".nodeset v({node})={value:.6g}" for node, value in values.items()
+             if node != "time" and "#" not in node and not node.startswith("xctl.")]
     if not any(line.startswith(".nodeset v(xb.xdut.vb)") for line in lines):
         raise SimError(f"{name} state has no Vb")
-    return "\n".join(lines)
+    return State("\n".join(lines), line_levels(values, values.get("vddd", 0.0) or 1.0))
 
 
 def echo(*names):
@@ -207,18 +242,19 @@ def echo(*names):
     return "\n".join(f'echo "{name} = $&{name}"' for name in names)
 
 
-CONTROL_LINES = ("t0", "t1", "t2", "t3", "t4", "zon", "z0", "z1", "z2", "tap", "inj")
 EDGE = 100e-9
+PINS = ("test", "trim4", "trim3", "trim2", "trim1", "trim0", "zsel2", "zsel1", "zsel0")
+VDDD_UP = 1e-6
+CLOCK_DELAY = 300e-9
 
 
-def control_bits(trim=16, zcode=0, test=0, **_):
-    """The eleven control lines as rx_ctrl drives them for a pin state."""
+def pin_levels(trim=16, zcode=0, test=0, **_):
+    """Tester pin levels (0 or 1) for a pin state."""
     trim, zcode, test = int(trim), int(zcode), int(test)
-    normal = 1 - test
-    bits = {f"t{bit}": (trim >> bit) & 1 for bit in range(5)}
-    bits.update({f"z{bit}": normal * ((zcode >> bit) & 1) for bit in range(3)})
-    bits.update({"zon": normal * int(zcode > 0), "tap": test, "inj": test * (1 - (zcode & 1))})
-    return bits
+    levels = {f"trim{bit}": (trim >> bit) & 1 for bit in range(5)}
+    levels.update({f"zsel{bit}": (zcode >> bit) & 1 for bit in range(3)})
+    levels["test"] = test
+    return levels
 
 
 def _pwl(points):
@@ -229,32 +265,36 @@ def schedule(steps, probes, end_guard=0.2e-6, window=1.0e-6, step=20e-9, rshunt=
     """Body of a transient that powers the macro up and then walks through pin states.
 
     steps is a list of (start time, state) with the first at 0; state holds trim, zcode, test
-    and iph. Each probe is averaged over the last window of each state, as a tester reads it
-    once the state has settled, and printed as NAME_K for state K.
+    and iph. The pins go through rx_ctrl, which a clock loads after each change. Each probe
+    is averaged over the last window of each state, as a tester reads it once the state has
+    settled, and printed as NAME_K for state K.
     """
     ends = [start for start, _ in steps[1:]]
     stop = ends[-1] + 4e-6 if ends else 20e-6
     ends.append(stop)
     light = [(0.0, 0)]
-    patterns = {line: [(0.0, control_bits(**steps[0][1])[line])] for line in CONTROL_LINES}
+    patterns = {pin: [(0.0, pin_levels(**steps[0][1])[pin])] for pin in PINS}
+    reset = [(0.0, 0), (VDDD_UP + 0.2e-6, 0), (VDDD_UP + 0.21e-6, 1), (VDDD_UP + 0.4e-6, 1),
+             (VDDD_UP + 0.41e-6, 0), (VDDD_UP + 0.6e-6, 0), (VDDD_UP + 0.61e-6, 1)]
+    clock = [(0.0, 0)]
     for start, state in steps:
+        edge = max(start, VDDD_UP + 0.5e-6) + CLOCK_DELAY
+        clock += [(edge, 0), (edge + 1e-9, 1), (edge + 100e-9, 1), (edge + 101e-9, 0)]
         if start > 0:
-            for line in CONTROL_LINES:
-                previous = patterns[line][-1][1]
-                patterns[line] += [(start, previous), (start + EDGE, control_bits(**state)[line])]
+            for pin in PINS:
+                previous = patterns[pin][-1][1]
+                patterns[pin] += [(start, previous), (start + EDGE, pin_levels(**state)[pin])]
         previous = light[-1][1]
         light += [(max(start, 5e-6), previous), (max(start, 5e-6) + 50e-9, state.get("iph", 0))]
     lines = [".option method=gear reltol=1e-4",
              "vdd vdd 0 pwl(0 0 2u {vdd})",
-             "vddd vddd 0 pwl(0 0 1u {vddd})",
-             f"vlight light 0 {_pwl(light)}"]
-    for line in CONTROL_LINES:
-        lines += [f"vpattern_{line} pattern_{line} 0 {_pwl(patterns[line])}",
-                  f"bset_{line} set_{line} 0 v = v(vddd) * v(pattern_{line})",
-                  f"xa_{line} mid_{line} set_{line} vddd 0 sg13g2_inv_1",
-                  f"xb_{line} {line} mid_{line} vddd 0 sg13g2_inv_1",
-                  f"cmid_{line} mid_{line} 0 2f",
-                  f"cwire_{line} {line} 0 10f"]
+             f"vddd vddd 0 pwl(0 0 {VDDD_UP:.3g} {{vddd}})",
+             f"vlight light 0 {_pwl(light)}",
+             RTL_MODEL]
+    for pin, points in list(patterns.items()) + [("clk", clock), ("rst_n", reset)]:
+        lines += [f"vlevel_{pin} level_{pin} 0 {_pwl(points)}",
+                  f"xpin_{pin} {pin} level_{pin} vddd 0 tester_pin"]
+    lines.append("xrtl " + " ".join(PINS) + " clk rst_n " + " ".join(CONTROL_LINES) + " vddd 0 controller")
     # the schedule gives the light itself, so the photodiode takes no test-mode share off it
     lines.append("xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) +
                  f" receiver_bench test=0 diffusion=0.3 rshunt={rshunt}")
@@ -279,8 +319,9 @@ def small_signal(name, control, names, extra="", channel=False):
     """Print the figures of a small-signal analysis about the powered-up operating point."""
     corner = Corner()
     params = pin_state(corner)
-    body = settle(corner, params, channel=channel) + "\n" + extra + receiver(params, control + echo(*names),
-                                                                           diffusion=0, acmag=1)
+    state = settle(corner, params, channel=channel)
+    body = state.nodesets + "\n" + extra + receiver(params, control + echo(*names), diffusion=0, acmag=1,
+                                                    held=state.lines)
     figures = run(corner, name, deck(corner, body, title=f"visoran {name}", channel=channel), names)
     for key in names:
         print(f"{key} = {figures[key]:.4f}")

@@ -14,7 +14,8 @@ visoran startup
 vdd vdd 0 pwl(0 0 {vdd_start + 1n} 0 {vdd_start + 2u} {vdd})
 vddd vddd 0 pwl(0 0 {vddd_start + 1n} 0 {vddd_start + 1u} {vddd})
 vlight light 0 {iph}
-xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 static_controls trim={trim} zcode={zcode} test={test}
+.model rx_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rx_ctrl.vvp"]
+xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 static_controls trim={trim} zcode={zcode} test={test} start={vddd_start + 1u}
 xb in out atb vdd 0 vddd light t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj receiver_bench diffusion=0.3
 
 .control

@@ -14,7 +14,8 @@ visoran thd
 vdd vdd 0 pwl(0 0 2u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 vlight light 0 sin({iph} {iph} {f0} 20u)
-xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 static_controls trim={trim} zcode={zcode} test={test}
+.model rx_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rx_ctrl.vvp"]
+xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 static_controls trim={trim} zcode={zcode} test={test} start=1u
 xb in out atb vdd 0 vddd light t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj receiver_bench test={test} diffusion=0.3
 
 * two periods to settle after power-up, then four periods for benches/fft.py

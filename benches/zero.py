@@ -27,7 +27,7 @@ def main():
     trimmed = trim.solve(readings(corner))
     params = {"trim": trimmed.code, "zcode": code}
     state = sim.settle(corner, params)
-    body = state + "\n" + sim.receiver(params, zero_control(), acmag=1)
+    body = state.nodesets + "\n" + sim.receiver(params, zero_control(), acmag=1, held=state.lines)
     text = sim.deck(corner, body, title=f"visoran zero at code {code}")
     fz = sim.run(corner, "zero", text, ("fz_hz",))["fz_hz"]
     nominal = 1.0 / (2 * math.pi * UNIT_F * (1 + code) * R_NOMINAL)
