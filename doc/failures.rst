@@ -259,3 +259,28 @@ Cause
 Fix
    The testbench control lines carry 2 fF inside and 10 fF of wire load on each line, VDDD ramps from
    time zero in the static testbenches, and control edges take 100 ns in the tester schedules.
+
+Control logic lost after a reset
+--------------------------------
+
+Symptom
+   In the startup testbench, the second and third transients of one deck printed "mismatched
+   XSPICE/co-simulator input counts: 11/0" for the rx_ctrl instance, and its outputs stayed low, so the
+   macro ran at trim code 0.
+Cause
+   An Icarus VVP simulation cannot be restarted in the same ngspice process. A d_cosim instance of
+   rx_ctrl survives neither a reset nor a second instance in the same deck.
+Fix
+   Every deck runs rx_ctrl once. The startup testbench is a command bench that runs each supply order
+   as a deck of its own, and the operating-point benches hold the control lines at the levels that
+   rx_ctrl gave in their power-up transient.
+
+Measure named as a node
+-----------------------
+
+Symptom
+   The func testbench stopped with "indexing a scalar (tap)" and then with a failed measure of v(tap).
+Cause
+   A measure named tap made a vector of that name, which v(tap) then read in place of the control line.
+Fix
+   The replica measures are named rep_out and rep_tap.
