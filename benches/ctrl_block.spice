@@ -22,7 +22,7 @@ vt1 t1_src 0 {vddd}
 vt0 t0_src 0 pwl(0 {vddd} 1000n {vddd} 1002n 0)
 vz2 z2_src 0 pwl(0 {vddd} 1000n {vddd} 1002n 0 1400n 0 1402n {vddd})
 vz1 z1_src 0 pwl(0 {vddd} 1400n {vddd} 1402n 0)
-vz0 z0_src 0 pwl(0 {vddd} 1000n {vddd} 1002n 0 1400n 0 1402n {vddd} 2100n {vddd} 2102n 0)
+vz0 z0_src 0 pwl(0 {vddd} 1000n {vddd} 1002n 0 1400n 0 1402n {vddd} 2100n {vddd} 2102n 0 2800n 0 2802n {vddd})
 
 xirst rst_n rst_src vddd 0 sg13g2_inv_1
 xiclk clk clk_src vddd 0 sg13g2_inv_1
@@ -97,17 +97,26 @@ cz1 z1 0 50f
 cz0 z0 0 50f
 
 * test_inj, iref from a 10 uA source with 100 Mohm, in and out held by sources
+* the shunt opens to 1 Gohm at 2700 ns, in visits both ends of the vx range and out both ends of its own
 iref 0 iref 10u
-rref iref 0 100meg
-vin in 0 1.35
-vout out 0 0.85
-vatb atb 0 0.80
+rref iref 0 1g
+rsplit iref split 111.1meg
+sshunt split 0 shunt_on 0 shunt_switch
+vshunt shunt_on 0 pwl(0 1 2700n 1 2710n 0)
+.model shunt_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+vin in 0 pwl(0 1.40 1700n 1.40 1710n 1.37 1850n 1.37 1860n 1.50 2800n 1.50 2810n 1.40)
+vout out 0 pwl(0 0.85 2100n 0.85 2110n 0.15 2350n 0.15 2360n 1.50 2600n 1.50 2610n 0.85)
+vatb atb 0 pwl(0 0.80 2100n 0.80 2110n 0.10 2350n 0.10 2360n 1.45 2600n 1.45 2610n 0.80)
 xinj iref in out atb ien ienb ten tenb vgn vcn vdd 0 test_inj
+
+* a second clamp held at the 1.1 V pin limit, for its leakage
+vleak leak 0 1.1
+xleak leak vcn vdd 0 test_inj_clamp
 
 .control
 set num_threads=1
-save vdd vddd clk iref hold t4 t3 t2 t1 t0 zon z2 z1 z0 ten ien vin#branch vatb#branch
-tran 1n 2700n
+save vdd vddd clk iref vgn vcn in hold t4 t3 t2 t1 t0 zon z2 z1 z0 ten ien vin#branch vatb#branch vleak#branch
+tran 1n 5000n
 
 * vddd at 0
 meas tran hold_v find v(hold) at=300n
@@ -150,13 +159,28 @@ meas tran dly_zon trig v(clk) val=clk_half rise=5 targ v(zon) val=half td=1000n 
 meas tran m_zon find v(zon) at=2000n
 meas tran m_tap find v(ten) at=2000n
 meas tran m_inj find v(ien) at=2000n
-meas tran m_in find i(vin) at=2000n
+meas tran m_in find i(vin) at=1700n
+meas tran m_in_low find i(vin) at=1850n
+meas tran m_in_high find i(vin) at=2000n
 meas tran m_atb find i(vatb) at=2000n
-meas tran iref_v find v(iref) at=2000n
+meas tran iref_v find v(iref) at=1700n
 
 * test mode, zsel 3, injector off
 meas tran o_inj find v(ien) at=2600n
 meas tran o_in find i(vin) at=2600n
+meas tran m_atb_low find i(vatb) at=2340n
+meas tran m_atb_high find i(vatb) at=2590n
+meas tran o_vgn_on find v(vgn) at=2090n
+meas tran o_vgn_off find v(vgn) at=2600n
+meas tran o_vcn_on find v(vcn) at=2090n
+meas tran o_vcn_off find v(vcn) at=2600n
+meas tran o_vcn_min min v(vcn) from=2100n to=2600n
+meas tran o_vcn_max max v(vcn) from=2100n to=2600n
+
+* injector on again with the 1 Gohm shunt
+meas tran g_in find i(vin) at=5000n
+meas tran g_iref_v find v(iref) at=5000n
+meas tran leak find i(vleak) at=5000n
 
 let trim_reset = (rst_t4 gt half)*16 + (rst_t3 gt half)*8 + (rst_t2 gt half)*4 + (rst_t1 gt half)*2 + (rst_t0 gt half)
 let trim_hold = (hold_t4 gt half)*16
@@ -165,9 +189,23 @@ let zcode = (w_z2 gt half)*4 + (w_z1 gt half)*2 + (w_z0 gt half)
 let hold_in_na = -1e9*hold_in
 let hold_atb_na = 1e9*hold_atb
 let inj_ua = -1e6*m_in
+let inj_err_pct = 100*(-m_in/10u - 1)
+let loss_pct = 100*iref_v/100meg/10u
+let mirror_err_pct = 100*(-m_in/(10u - iref_v/100meg) - 1)
+let inj_1g_ua = -1e6*g_in
+let shunt_delta_pct = 100*(g_in/m_in - 1)
+let vx_span_pct = 100*(m_in_high/m_in_low - 1)
+let vgn_step_mv = 1e3*(o_vgn_off - o_vgn_on)
+let vcn_step_mv = 1e3*(o_vcn_off - o_vcn_on)
+let kick_up = o_vcn_max - o_vcn_on
+let kick_down = o_vcn_on - o_vcn_min
+let vcn_kick_mv = 500*(kick_up + kick_down + abs(kick_up - kick_down))
+let clamp_leak_na = -1e9*leak
 let inj_off_na = -1e9*o_in
 let normal_in_na = -1e9*w_in
 let tap_kohm = 0.05/m_atb/1e3
+let tap_low_kohm = 0.05/m_atb_low/1e3
+let tap_high_kohm = 0.05/m_atb_high/1e3
 let delay_ns = 1e9*dly_t0
 let skew_ns = 1e9*(mag(dly_t4 - dly_t0) + mag(dly_zon - dly_t0))
 
@@ -188,7 +226,20 @@ echo "tap_v = $&m_tap"
 echo "inj_v = $&m_inj"
 echo "iref_v = $&iref_v"
 echo "inj_ua = $&inj_ua"
+echo "inj_err_pct = $&inj_err_pct"
+echo "loss_pct = $&loss_pct"
+echo "mirror_err_pct = $&mirror_err_pct"
+echo "inj_1g_ua = $&inj_1g_ua"
+echo "iref_1g_v = $&g_iref_v"
+echo "shunt_delta_pct = $&shunt_delta_pct"
+echo "vx_span_pct = $&vx_span_pct"
+echo "vgn_step_mv = $&vgn_step_mv"
+echo "vcn_step_mv = $&vcn_step_mv"
+echo "vcn_kick_mv = $&vcn_kick_mv"
+echo "clamp_leak_na = $&clamp_leak_na"
 echo "tap_kohm = $&tap_kohm"
+echo "tap_low_kohm = $&tap_low_kohm"
+echo "tap_high_kohm = $&tap_high_kohm"
 echo "inj_off_v = $&o_inj"
 echo "inj_off_na = $&inj_off_na"
 echo "delay_ns = $&delay_ns"
