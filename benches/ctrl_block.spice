@@ -1,8 +1,9 @@
-* ctrl_block: rx_ctrl in d_cosim, eleven lshv, vddd_mon and test_inj
+* ctrl_block: rx_ctrl in d_cosim, eleven lshv, vddd_mon, test_inj and bias
 
 .include cells/lshv.spice
 .include cells/vddd_mon.spice
 .include cells/test_inj.spice
+.include cells/bias.spice
 
 .option method=gear reltol=1e-4
 
@@ -97,17 +98,26 @@ cz1 z1 0 50f
 cz0 z0 0 50f
 
 * test_inj, iref from a 10 uA source with 100 Mohm, in and out held by sources
-* the shunt opens to 1 Gohm at 2700 ns, in visits both ends of the vx range and out both ends of its own
+* the shunt opens to 1 Gohm at 2700 ns, in visits 1.37 and 1.55 V, out both ends of its range
 iref 0 iref 10u
 rref iref 0 1g
 rsplit iref split 111.1meg
 sshunt split 0 shunt_on 0 shunt_switch
 vshunt shunt_on 0 pwl(0 1 2700n 1 2710n 0)
 .model shunt_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
-vin in 0 pwl(0 1.40 1700n 1.40 1710n 1.37 1850n 1.37 1860n 1.50 2800n 1.50 2810n 1.40)
+vin in 0 pwl(0 1.40 1700n 1.40 1710n 1.37 1850n 1.37 1860n 1.55 2800n 1.55 2810n 1.40)
 vout out 0 pwl(0 0.85 2100n 0.85 2110n 0.15 2350n 0.15 2360n 1.50 2600n 1.50 2610n 0.85)
 vatb atb 0 pwl(0 0.80 2100n 0.80 2110n 0.10 2350n 0.10 2360n 1.45 2600n 1.45 2610n 0.80)
 xinj iref in out atb ien ienb ten tenb vgn vcn vdd 0 test_inj
+
+* bias block on the same vgn and vcn, its sinks held about one vsg below vdd
+xbias vgn vcn vx ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 bias
+vib1 ib1 0 {vdd - 1}
+vib2 ib2 0 {vdd - 1}
+vib3 ib3 0 {vdd - 1}
+vib4 ib4 0 {vdd - 1}
+vib5 ib5 0 {vdd - 1}
+vib6 ib6 0 {vdd - 1}
 
 * a second clamp held at the 1.1 V pin limit, for its leakage
 vleak leak 0 1.1
@@ -115,7 +125,7 @@ xleak leak vcn vdd 0 test_inj_clamp
 
 .control
 set num_threads=1
-save vdd vddd clk iref vgn vcn in hold t4 t3 t2 t1 t0 zon z2 z1 z0 ten ien vin#branch vatb#branch vleak#branch
+save vdd vddd clk iref vgn vcn in hold t4 t3 t2 t1 t0 zon z2 z1 z0 ten ien vin#branch vatb#branch vleak#branch vx vib1#branch vib6#branch
 tran 1n 5000n
 
 * vddd at 0
@@ -164,6 +174,9 @@ meas tran m_in_low find i(vin) at=1850n
 meas tran m_in_high find i(vin) at=2000n
 meas tran m_atb find i(vatb) at=2000n
 meas tran iref_v find v(iref) at=1700n
+meas tran vx_v find v(vx) at=1700n
+meas tran ib1 find i(vib1) at=1700n
+meas tran ib6 find i(vib6) at=1700n
 
 * test mode, zsel 3, injector off
 meas tran o_inj find v(ien) at=2600n
@@ -201,6 +214,8 @@ let kick_up = o_vcn_max - o_vcn_on
 let kick_down = o_vcn_on - o_vcn_min
 let vcn_kick_mv = 500*(kick_up + kick_down + abs(kick_up - kick_down))
 let clamp_leak_na = -1e9*leak
+let ib1_ua = -1e6*ib1
+let ib6_ua = -1e6*ib6
 let inj_off_na = -1e9*o_in
 let normal_in_na = -1e9*w_in
 let tap_kohm = 0.05/m_atb/1e3
@@ -237,6 +252,9 @@ echo "vgn_step_mv = $&vgn_step_mv"
 echo "vcn_step_mv = $&vcn_step_mv"
 echo "vcn_kick_mv = $&vcn_kick_mv"
 echo "clamp_leak_na = $&clamp_leak_na"
+echo "vx_v = $&vx_v"
+echo "ib1_ua = $&ib1_ua"
+echo "ib6_ua = $&ib6_ua"
 echo "tap_kohm = $&tap_kohm"
 echo "tap_low_kohm = $&tap_low_kohm"
 echo "tap_high_kohm = $&tap_high_kohm"
