@@ -221,6 +221,8 @@ let normal_in_na = -1e9*w_in
 let tap_kohm = 0.05/m_atb/1e3
 let tap_low_kohm = 0.05/m_atb_low/1e3
 let tap_high_kohm = 0.05/m_atb_high/1e3
+compose taps values $&tap_kohm $&tap_low_kohm $&tap_high_kohm
+let tap_least_kohm = vecmin(taps)
 let delay_ns = 1e9*dly_t0
 let skew_ns = 1e9*(mag(dly_t4 - dly_t0) + mag(dly_zon - dly_t0))
 
@@ -258,6 +260,7 @@ echo "ib6_ua = $&ib6_ua"
 echo "tap_kohm = $&tap_kohm"
 echo "tap_low_kohm = $&tap_low_kohm"
 echo "tap_high_kohm = $&tap_high_kohm"
+echo "tap_least_kohm = $&tap_least_kohm"
 echo "inj_off_v = $&o_inj"
 echo "inj_off_na = $&inj_off_na"
 echo "delay_ns = $&delay_ns"
