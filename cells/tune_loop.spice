@@ -3,11 +3,12 @@
 * replica
 xrep rp rn rout ibrep vdd vss otra
 xpair rout rn rp va vb vss mos_pair
+xcrp rp vss cap_cmim w=26u l=26u ; 1 pF keeps the p input the slower one, worth 2 degrees of replica margin at fast and -40 c
 xtrim rp tap t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b vdd vss trim_ref
 
 * vb loop
 xotab rout tap vb ibota1 vdd vss tune_ota
-xhold vb vss cap_cmim w=80u l=80u ; 9.6 pF, with the four mb gates holds vb against pair kickback
+xhold vb vss cap_cmim w=85u l=85u ; 10.7 pF, with the four mb gates holds vb against pair kickback, a little over xholda so that vb trails va on the supply ramp
 
 * va loop
 xotaa vx vs va ibota2 vdd vss tune_ota
@@ -16,8 +17,12 @@ xholda va vss cap_cmim w=80u l=80u ; 9.6 pF, keeps the ma gates still at the rep
 
 * vb clamp
 * vb above va turns every pair negative and can latch the replica with vb at the rail, so xcl,
-* a copy of xcd, sinks the whole ota pull-up once vb reaches va. it leaks under 0.1 uA at va - vb = 0.18 v.
-xcs g vx vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 1 uA from the vx copy, accuracy not needed
+* forty copies of xcd, sinks the whole ota pull-up once vb reaches va.
+* xcd takes its current from the xotab bias rather than from vx, because vx lags the ota
+* pull-up during the supply ramp and a starved xcd let vb pass va by 38 mv.
+xcb h ibota1 vdd vdd sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 1.5 uA, 0.15 of the xotab diode
+xcn h h vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror diode, accuracy not needed
+xcs g h vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xcn
 xcd g g va va sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit, sets g one vsg below va
 xcl vss g vb vb sg13_hv_pmos w=80u l=2u ng=4 as=10.2p ad=13.6p ps=61.4u pd=81.4u ; forty units beat the 30 uA pull-up at vb = va
 
