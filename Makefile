@@ -2,13 +2,13 @@ CONFIG := signoff/visoran.toml
 CORNER ?= tt
 PYTHON ?= python3
 IVERILOG ?= iverilog
-BENCHES := trim zero testmode ac noise loop ovd idd func startup
+BENCHES := trim zero testmode ac noise loop ovd idd func startup thd zero_step ctrl_block
 
-.PHONY: all rtl macro test signoff pending $(BENCHES)
+.PHONY: all rtl macro test signoff crossings pending $(BENCHES)
 
 all: rtl
 
-# rx_ctrl for the d_cosim instance of the func deck
+# rx_ctrl for the d_cosim instances of the benches
 rtl: build/rx_ctrl.vvp
 
 build/rx_ctrl.vvp: rtl/rx_ctrl.sv
@@ -28,6 +28,11 @@ test:
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# the block benches once at the corners beyond the sign-off's, outside CI
+CROSSINGS := fast_low,ff_wcs,ss_bcs
+crossings: rtl
+	signoff sim benches/crossings.toml ctrl_block func --corner $(CROSSINGS) --out build/crossings
 
 pending:
 	@cat signoff/pending

@@ -19,7 +19,7 @@ xm7 s7 vgn vss vss sg13_hv_nmos w=10.4u l=8u ng=1 as=3.536p ad=3.536p ps=21.48u 
 xc7 pg vcn s7 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as xc1
 xpd pg pg vdd vdd sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long, small vds error against xpm
 xpm vx pg vdd vdd sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xpd
-xrx vx vss vss rppd w=0.5u l=276u b=0 ; the otra's own vx line, 1.40 v at 10 uA
+xrx vx vss vss rppd w=0.5u l=287u b=0 ; the otra's own vx line, 1.40 v at the 9.6 uA of a sink
 xcx vx vss cap_cmim w=20u l=20u ; 0.6 pF, quiets vx for the va loop
 
 .ends bias

@@ -4,7 +4,7 @@
 xmpb ib ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ unit pmos, 10 ua from the ib pin
 xmpr g1 ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one unit into the replica
 xmnr g1 g1 r vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ quarter of a cg device at the same density
-xrx r vss vss rppd w=0.5u l=262u b=0  $ same line as the bias block vx copy, 1.33 v at 10 ua
+xrx r vss vss rppd w=0.5u l=287u b=0  $ same line as the bias block vx copy, 1.40 v at the 9.6 ua that a bias sink gives
 xcg1 g1 vss cap_cmim w=50u l=50u  $ 3.75 pf holds g1 against the miller kick from the cg drains
 xmpn bc ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one unit for the nmos bias
 xrb bc nb vss rppd w=0.5u l=70u b=0  $ 36 kohm puts the mirror cascode gate 0.36 v above nb

@@ -13,9 +13,12 @@ CODE_A = 8
 CODE_B = 24
 TARGET_OHM = 99.45e3
 
-# a stuck trim bit (code 24 read at 16) gives a series term of 45% of Zc,
-# while input resistance and chord curvature stay under 2%
-ZS_LIMIT = 0.10
+# the pair's chord rises by about 12% a volt of swing, which the straight line through the
+# two codes reads as a series term down to about -20% of Zc for readings of 1 to 1.3 V, while
+# input resistance and wires add under 2% either way. A stuck trim bit gives +45% (code 24 read
+# at 16) or below -50% (code 8 read at 0).
+ZS_LOW = -0.30
+ZS_HIGH = 0.10
 
 READING_NAMES = ("dark_a", "inj_a", "dark_b", "inj_b")
 
@@ -94,9 +97,9 @@ def solve(readings):
         raise TrimError(f"codes {r.code_a} and {r.code_b} give reversed or equal transimpedances "
                         f"({z_a:.6g} and {z_b:.6g} ohm)")
     zs = z_a - zc * scale(r.code_a)
-    if abs(zs) > ZS_LIMIT * zc:
-        raise TrimError(f"series term {zs / 1e3:.4g} kohm is over {ZS_LIMIT:.0%} of the scaled "
-                        f"{zc / 1e3:.4g} kohm: no receiver has it, so a reading or a code is wrong")
+    if not ZS_LOW * zc <= zs <= ZS_HIGH * zc:
+        raise TrimError(f"series term {zs / 1e3:.4g} kohm lies outside {ZS_LOW:.0%} to {ZS_HIGH:.0%} of the "
+                        f"scaled {zc / 1e3:.4g} kohm: no receiver has it, so a reading or a code is wrong")
 
     exact = MID_CODE + CODE_SPAN * ((r.target - zs) / zc - 1.0)
     code = int(math.floor(exact + 0.5))

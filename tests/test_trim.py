@@ -77,7 +77,26 @@ def test_series_term_past_any_receiver_is_refused():
     with pytest.raises(TrimError, match="series term"):
         solve(readings_for(zc_for(11, 12e3), zs=12e3))
     with pytest.raises(TrimError, match="series term"):
-        solve(readings_for(zc_for(11, -12e3), zs=-12e3))
+        solve(readings_for(zc_for(11, -60e3), zs=-60e3, iinj=IINJ / 2))
+
+
+def chord_readings(zc, slope=0.14, dark=1.53):
+    """Readings of a receiver whose chord rises by slope a volt of its own swing."""
+    values = {}
+    for side, code in (("a", trim.CODE_A), ("b", trim.CODE_B)):
+        z = zc * scale(code)
+        z *= 1 + slope * IINJ * z
+        values[f"dark_{side}"] = dark
+        values[f"inj_{side}"] = dark - IINJ * z
+    return Readings(iinj=IINJ, vdd=VDD, **values)
+
+
+def test_a_rising_chord_is_trimmed_and_not_refused():
+    # the slow corner's readings at 27 C swing 0.98 and 1.28 V and fit a series term near -18%
+    result = solve(chord_readings(95e3))
+    assert -0.30 * result.zc < result.zs < -0.10 * result.zc
+    z_trimmed = 95e3 * scale(result.exact) * (1 + 0.14 * IINJ * 95e3 * scale(result.exact))
+    assert z_trimmed == pytest.approx(TARGET, rel=0.005)
 
 
 def test_stuck_trim_bit_is_refused():
