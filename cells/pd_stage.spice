@@ -3,7 +3,4 @@ xamp p n out ib vdd vss otra
 xin vo1 p n va vb vss mos_pair
 xfb out n p va vb vss mos_pair
 xzero vo1 p zon z0 z1 z2 zonb z0b z1b z2b vdd vss zero_cap
-
-* dummy array on n, switched with the same code, so that the pair currents split alike at every code
-xdummy vss n zon z0 z1 z2 zonb z0b z1b z2b vdd vss zero_cap
 .ends pd_stage

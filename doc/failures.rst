@@ -425,3 +425,19 @@ Cause
    A break at the OTRA output does not see the inner loop of the regulated input.
 Fix
    Not fixed. The regulation loop's margin is measured only in the design runs so far.
+
+Dummy zero array on the second OTRA's n input
+---------------------------------------------
+
+Symptom
+   With a second zero_cap on OTRA2's n input, switched by the same code, a zero-code change from 0
+   to 7 in the dark sent OUT between 0.89 and 2.49 V and left it 0.15 V above its level (zero_step,
+   tt). With the dummy's off units held at VSS the excursion reached 1.9 V.
+Cause
+   Units held at VSS carry no charge while off and take 5.3 pF times Vx from n when they are
+   enabled. Held at the Vx copy instead, the excursion remained, so the stage rings at code 7 with
+   the full dummy on n, which makes n no faster than p.
+Fix
+   The dummy was taken out of pd_stage, and the n input of OTRA2 carries no dummy. The first OTRA
+   keeps its 1.96 pF dummy on n. A dummy a little smaller than the array, with its off units held
+   near Vx, is the next step.
