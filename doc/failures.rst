@@ -435,8 +435,9 @@ Symptom
    tt). With the dummy's off units held at VSS the excursion reached 1.9 V.
 Cause
    Units held at VSS carry no charge while off and take 5.3 pF times Vx from n when they are
-   enabled. Held at the Vx copy instead, the excursion remained, so the stage rings at code 7 with
-   the full dummy on n, which makes n no faster than p.
+   enabled. Held at the Vx copy instead, OUT still swung between 0.89 and 2.49 V and averaged
+   1.547 V over the last microsecond at code 7 against 1.400 V before, so the stage did not settle at
+   code 7 with the full dummy on n. Its loop margin at code 7 in the dark was not measured.
 Fix
    The dummy was taken out of pd_stage, and the n input of OTRA2 carries no dummy. The first OTRA
    keeps its 1.96 pF dummy on n. A dummy a little smaller than the array, with its off units held
