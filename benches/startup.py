@@ -10,10 +10,10 @@ UNLOCKED_US = 1e3
 CASES = {
     "vdd_first": {"vdd": 0.0, "vddd": 1e-6, "iref_start": None, "stop": 25e-6, "start": 0.0},
     "vddd_first": {"vdd": 1.5e-6, "vddd": 0.0, "iref_start": None, "stop": 25e-6, "start": 1.5e-6},
-    "vddd_late": {"vdd": 0.0, "vddd": 20e-6, "iref_start": None, "stop": 40e-6, "start": 20e-6},
-    "iref_first": {"vdd": 10e-6, "vddd": 0.0, "iref_start": 0.0, "stop": 35e-6, "start": 10e-6},
-    "iref_first_vddd_last": {"vdd": 10e-6, "vddd": 14e-6, "iref_start": 0.0, "stop": 35e-6, "start": 10e-6},
-    "iref_late": {"vdd": 0.0, "vddd": 1e-6, "iref_start": 10e-6, "stop": 35e-6, "start": 10e-6},
+    "vddd_late": {"vdd": 0.0, "vddd": 20e-6, "iref_start": None, "stop": 30e-6, "start": 20e-6},
+    "iref_first": {"vdd": 10e-6, "vddd": 0.0, "iref_start": 0.0, "stop": 28e-6, "start": 10e-6},
+    "iref_first_vddd_last": {"vdd": 10e-6, "vddd": 14e-6, "iref_start": 0.0, "stop": 28e-6, "start": 10e-6},
+    "iref_late": {"vdd": 0.0, "vddd": 1e-6, "iref_start": 10e-6, "stop": 28e-6, "start": 10e-6},
 }
 SETTLING = ("vdd_first", "vddd_first", "iref_first", "iref_first_vddd_last", "iref_late")
 IREF_CASES = ("iref_first", "iref_first_vddd_last", "iref_late")

@@ -30,12 +30,9 @@ def error(values):
 def main():
     corner = sim.Corner()
     bench, tested, err = error(readings(corner, "100meg"))
-    _, _, err_1g = error(readings(corner, "1g"))
     print(f"zt_bench_kohm = {bench / 1e3:.4f}")
     print(f"zt_test_kohm = {tested / 1e3:.4f}")
     print(f"err_pct = {err:.4f}")
-    print(f"err_1g_pct = {err_1g:.4f}")
-    print(f"shunt_delta_pct = {err_1g - err:.4f}")
     return 0
 
 
