@@ -27,10 +27,11 @@ def readings(corner):
 
 def transimpedance(corner, trimmed):
     """Dark and full-scale OUT at the trimmed code, then at mid-scale, at the corner."""
+    # Vb takes up to 12 us from power-up at the slow corner and 125 C
     steps = [(0.0, {"trim": trimmed}),
-             (12e-6, {"trim": trimmed, "iph": FULL_SCALE}),
-             (16e-6, {"trim": trim.MID_CODE}),
-             (24e-6, {"trim": trim.MID_CODE, "iph": FULL_SCALE})]
+             (18e-6, {"trim": trimmed, "iph": FULL_SCALE}),
+             (22e-6, {"trim": trim.MID_CODE}),
+             (30e-6, {"trim": trim.MID_CODE, "iph": FULL_SCALE})]
     text = sim.deck(corner, sim.schedule(steps, ("out",)), title="visoran transimpedance")
     values = sim.run(corner, "transimpedance", text, ("out_0", "out_1", "out_2", "out_3"))
     return ((values["out_0"] - values["out_1"]) / FULL_SCALE / 1e3,

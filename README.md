@@ -16,7 +16,7 @@ reference through a test mode.
                   TEST, TRIM[4:0], ZSEL[2:0], CLK, RST_N (1.2 V)
                            |
                        rx_ctrl --> lshv x11 (held at reset by vddd_mon) --> 3.3 V controls
-  IREF --> test_inj: sinks 5 uA from IN when inj ............ taps OUT to ATB when tap
+  IREF --> test_inj: sinks 10 uA from IN when inj ........... taps OUT to ATB when tap
              |
   IN --->[p  OTRA1  out]--VO1--+--[input pair: Ma->p, Mb->n]-->[p  OTRA2  out]--+--> OUT
          [n        ]           +--[zero_cap]------------------>[p              ]  |
@@ -65,10 +65,21 @@ make test       # the tests of the trim procedure and the bench measurements
 ```
 
 `make BENCH CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+`make crossings` runs the control block and the whole macro at the corners that the specification's
+ranges allow beyond the sign-off's (benches/crossings.toml), and `make mismatch_trim` runs the
+mismatch record of the trim, which is too long for CI (benches/records.toml).
+
 The trim procedure is `python3 -m model.trim READINGS`, where READINGS holds lines such as
-`dark_a = 1.3512` for the four test-mode readings (dark_a, inj_a, dark_b, inj_b at codes 8 and 24,
-in V), the injected current iinj in A and the supply vdd in V. It prints the code or refuses with the
-reading named and a non-zero exit.
+`dark_a = 1.4012` for the four test-mode readings (dark_a, inj_a, dark_b, inj_b at codes 8 and 24,
+in V), the injected current iinj in A (10 uA) and the supply vdd in V. It prints the code, or refuses
+with the reading named and a non-zero exit. It also refuses a file that is not UTF-8 text, and a
+series term Zs outside -30% to +10% of the scaled transimpedance, which no receiver has (a stuck trim
+bit gives +45%).
+
+Every bench drives the eleven control lines through rx_ctrl in d_cosim, behind tester pins on kit
+inverters. An Icarus simulation cannot be restarted in one ngspice process, so each deck runs
+rx_ctrl once, and the operating-point benches hold the lines at the levels that rx_ctrl gave in their
+power-up transient.
 
 ## Sign-off
 
