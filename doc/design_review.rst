@@ -25,31 +25,37 @@ Findings of the first review
      - serious
      - Dark and injected readings at both codes. TEST taps OUT and holds the zero off, ZSEL[0]
        turns the injector off.
-     - tests/test_trim.py with offsets of both signs and a series term Zs: passes. The logic decode
-       is in rx_ctrl and in tb/rx_ctrl_states.v (512 combinations, no failure, run by hand).
+     - tests/test_trim.py with offsets of both signs, a series term Zs, a stuck trim bit and a chord
+       that rises with the swing: passes. Every bench drives the control lines through rx_ctrl in
+       d_cosim, so the decode exists only in rtl/rx_ctrl.sv.
    * - R2
      - The OTRA input resistance is multiplied by ga/G.
      - serious
      - Regulated OTRA inputs, and the budget line Rin ga/G.
-     - func bench: V(IN) moves 1.93 mV from dark to 10 uA (limit 5 mV). The input resistance itself
-       misses 50 ohm at 5 MHz (listed). The ac bench at fast and -40 C runs in the sign-off.
+     - func bench: V(IN) moves 1.37 to 2.94 mV from dark to 10 uA over tt, slow and fast (limit
+       5 mV). The input resistance is 55.9 ohm at DC in the dark (path block design run, listed).
+       ac bench at fast and -40 C: 16.1 MHz.
    * - R3
      - The IREF pin loses current in the source's resistance.
      - serious
      - Low-voltage cascode IREF input, a 10 uA source with 100 Mohm on the bench.
-     - testmode bench: the error moves by 0.094% between 100 Mohm and 1 Gohm (limit 0.2%). The pin
-       sits at 1.043 V, above the 0.9 V planned (listed).
+     - ctrl_block, rows iref_shunt and iref_pin: the injected current moves by 0.086 to 0.095%
+       between 100 Mohm and 1 Gohm (limit 0.2%), and the pin sits at 0.900 to 1.051 V (limit 1.1 V)
+       over tt, slow and fast at -40, 27 and 125 C. The whole-macro testmode bench reads the 100 Mohm
+       case only.
    * - R4
      - Off units of the zero array cannot be parked at Vx.
      - moderate
      - A disabled group has its series switch open and its plate on VO1.
-     - Not run yet: a zero-code change from 0 to 7 in the dark (listed).
+     - zero_step bench, row zero_step: OUT moves by 853.6 mV at tt, 1703.4 mV at the fast corner and
+       26.0 mV at the slow corner after a change from code 0 to 7 in the dark (limit 20 mV, listed),
+       because the stage does not settle at code 7 at tt and fast. The first cut moved 55.6 mV at tt.
    * - R5
      - A pair wired the wrong way turns a loop positive or inverts OUT.
      - moderate
      - The wiring of each pair is stated and followed in tia and pd_stage.
-     - func bench: OUT falls by 1.047 V at 10 uA (Vx - 1.0 V within 5%). zero bench, code 3: a lead
-       zero at 564 kHz.
+     - func bench: OUT falls by 1.020 V at 10 uA at tt (Vx - 1.0 V within 5%). zero bench of the
+       first cut, code 3: a lead zero at 564 kHz.
    * - R6
      - The photodiode's diffusion tail fails the small-signal rows.
      - serious
@@ -60,15 +66,17 @@ Findings of the first review
    * - R7
      - Test mode with full light drives IN past full scale.
      - serious
-     - Test mode is specified below 5 uA. The bench photodiode draws max(iph - 5 uA x test, 0).
-     - loop bench at test = 1 and iph = 10 uA: 65.1 degrees or more on the three OTRA loops, 44.5
-       to 46.9 degrees on the tuning loop (listed). The slow and fast corners run in the sign-off.
+     - Test mode is specified dark, and the injector sinks the full 10 uA. The bench photodiode
+       draws nothing in test mode.
+     - loop bench at test = 1 and iph = 10 uA, tt at -40 and 125 C: the PD loop has 30.3
+       degrees least at code 7 (listed).
    * - R8
      - Untrimmed, VO1 falls below 0.15 V at the slow corner and 125 C.
      - serious
      - Vx of 1.30 V or more.
-     - ovd and func benches: VO1 0.269 V and OUT 0.236 V at 10 uA. The hot slow corner runs in the
-       sign-off. Vx follows the rppd corner (1.23 V at ff and 125 C in the path bench).
+     - Vx is 1.40 V at tt (func bench). ovd bench at 10 uA: VO1 0.450 V and OUT 0.445 V at slow and
+       125 C with Vx at 1.562 V, and OUT 0.294 V or more at every corner and temperature. Vx follows
+       the rppd corner, from 1.237 V at the fast corner and -40 C (listed).
    * - R9
      - The overdrive rows could not be measured from an extracted netlist.
      - serious
@@ -81,20 +89,22 @@ Findings of the first review
      - The level shifters float when VDD comes up before VDDD.
      - moderate
      - vddd_mon holds every lshv at its reset level while VDDD is low.
-     - startup bench with VDDD held at 0 V for 20 us: tap gate 0.24 mV, injector gate 6 uV, ATB leak
-       0.055 nA. ctrl_block: IN leak under 1e-6 nA.
+     - startup bench, VDDD held at 0 V for 20 us, slow and 125 C: tap gate 0.35 mV, injector gate
+       9.8 uV, ATB leak 0.055 nA. ctrl_block: IN leak 1.7 pA or less at every corner.
    * - R11
      - The ATB load can take the PD loop's margin in test mode.
      - moderate
      - Tap on-resistance 5 kohm or more.
-     - ctrl_block: 5.67 kohm at tt. loop bench at test = 1: pm_pd 57.8 degrees or more.
+     - ctrl_block, row tap_resistance: 5.60 kohm or more over OUT from 0.15 to 1.5 V at every corner
+       and temperature. loop bench at test = 1 in the sign-off.
    * - R12
      - The zero array lifts the loop gain of the second OTRA.
      - serious
      - Input impedance near 50 ohm through each crossover, the lift counted.
-     - loop bench at zero code 7 in the dark: pm_pd 8.9 degrees (listed). A step at code 7 settles
-       with 17% overshoot in the path bench, so the break at the output does not describe the coupled
-       loops well.
+     - loop bench with eight-segment pairs, 29 of the 48 combinations run: the PD loop has 12.0
+       degrees least (tt, 125 C, dark, code 0) and the TIA loop 15.1 degrees least (slow, -40 C, dark,
+       code 7), both listed. A full-size dummy array on OTRA2's n input kept the stage from settling
+       at code 7 and was taken out (listed).
    * - R13
      - The OTRA differencing mismatch is multiplied by ga/G.
      - serious
@@ -105,12 +115,14 @@ Findings of the first review
      - Pair mismatch needs about 400 um2 a device.
      - serious
      - 10 um by 40 um devices, their capacitance counted.
-     - Not run yet: the trim bench with mismatch seeds.
+     - The mismatch record of the trim (make mismatch_trim) is set up outside CI and not run yet
+       (listed).
    * - R15
      - Sign-off cost.
      - note
      - Short benches stay short.
-     - CI prints the time of the sign-off run.
+     - CI prints the time of the sign-off run and of each bench. The mismatch record of the trim left
+       CI, because with it the sign-off took well over an hour on 8 cores.
 
 Cases of the second reading
 ---------------------------
@@ -127,27 +139,53 @@ Cases of the second reading
    * - S1
      - The tuning loop can latch with Vb above Va, and a settling test on Vb alone passes the latch.
      - serious
-     - A clamp in tune_loop holds Vb 40 to 90 mV below Va. The startup bench counts a run whose
-       replica output ends off its tap as never settled, and runs either supply first.
+     - A clamp in tune_loop holds Vb 40 to 90 mV below Va, its reference now biased from the OTA.
+       The startup bench counts a run whose replica output ends off its tap as never settled, runs
+       either supply first and IREF at any time, and row va_over_vb holds Va above Vb after the VDD
+       ramp.
      - tune_block with Vb forced to 3.4 V at 3.6 V: latched without the clamp, locked within 2 us of
-       release with it. startup bench: 4.9 us in both supply orders, replica within 0.15 mV of the
-       tap.
+       release with it. startup bench at slow and 125 C: 12.1 us, Va at least 1.25 mV above Vb
+       after the ramp, replica within 0.22 mV of the tap.
    * - S2
      - The triode devices are RC lines, and quasi-static models hide their phase lag.
      - serious
-     - None yet.
+     - The loop and ac benches use eight series segments of each pair device, generated from
+       mos_pair by the bench.
      - A pair at ss and 125 C, lumped against eight series segments: the difference admittance at
-       10 MHz lags by 42 degrees more when segmented. The loop and ac benches still use lumped
-       devices (listed).
+       10 MHz lags by 42 degrees more when segmented. The loop and ac rows are judged segmented.
    * - S3
      - Mismatch drift takes the trimmed transimpedance past 4%, and no row simulates it.
      - serious
-     - None yet.
-     - Not run yet (listed). The ovd bench prints ga/G at every corner.
+     - A mismatch record of the trim, outside CI.
+     - Not run yet (listed). The ovd bench prints ga/G at every corner (2.00 at slow and 125 C).
    * - S4
      - A follower of 2.95 V built from the pMOS-input OTA fails at the low supply.
      - moderate
      - The second tune_ota closes its loop around the sense nMOS of va_ref, so its inputs sit at
        Vx. The ovd bench prints Va.
      - tune_ota as a follower at ss, 3.0 V and -40 C gives 2.729 V for 2.95 V in (2.001 V for
-       2.0 V). With the loop, Va is 2.906 V at tt (ovd bench).
+       2.0 V). With the loop, Va is 3.051 V at tt with Vx at 1.40 V (func bench). A clamp of Va at
+       VDD - 0.2 V was tried and not taken, because it left Mb 81 mV and -109 mV of overdrive at the
+       slow corner (listed).
+
+Cases of the reading after the first cut
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - C1
+     - A regulation bandwidth of 60 MHz and lean, degenerated input bias cannot hold together.
+     - serious
+     - Matched input impedances within 20% up to each crossover, and a regulation loop of 55 degrees
+       of its own.
+     - noise bench at slow and 125 C: 20.39 nA with the first-cut input stage (listed). Path block
+       design runs at tt: 44.7 degrees in the dark and 36.6 degrees at 10 uA on the first OTRA's
+       regulation loop (listed). A lean degenerated input stage gave 5.7 nA at tt and oscillated in
+       the dark. No sign-off bench prints the regulation loops yet.

@@ -440,5 +440,8 @@ Cause
    code 7 with the full dummy on n. Its loop margin at code 7 in the dark was not measured.
 Fix
    The dummy was taken out of pd_stage, and the n input of OTRA2 carries no dummy. The first OTRA
-   keeps its 1.96 pF dummy on n. A dummy a little smaller than the array, with its off units held
-   near Vx, is the next step.
+   keeps its 1.96 pF dummy on n. Without the dummy the stage still did not settle at code 7 in the
+   dark: OUT averaged 1.508 V against 1.400 V at tt, with peaks of 2.25 and 0.88 V, and swung up to
+   3.01 V at the fast corner, while the slow corner moved 26 mV (zero_step). The first cut, before
+   Vx rose to 1.40 V, the first OTRA got its dummy and the tuning loop was recompensated, moved
+   55.6 mV at tt. Which of these changes takes the settling at code 7 is not found yet.

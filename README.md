@@ -28,31 +28,51 @@ reference through a test mode.
 
 ## Results
 
-Figures from the sign-off run of CI (make signoff) on the schematic, with the bench and the
-corners that gave the worst value. Rows still open are listed in signoff/pending.
+Every figure is a schematic figure: a transistor-level ngspice run of the cells in cells/ with
+junction areas and estimated wire loads, through signoff at its corners (tt: 3.3 V, 27 C; slow: ss,
+3.0 V, rppd and cmim at wcs; fast: ff, 3.6 V, bcs; each at -40 and 125 C where the row asks). The
+runs are the trim and testmode benches of a sign-off run that was stopped after them, and
+`signoff sim` runs of the other benches on the same cells (make BENCH), named in the table. No figure
+comes from an extracted layout or from the model. Rows still open are listed in signoff/pending.
 
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
-| whole receiver at tt: transimpedance | 90 to 110 kohm | 104.7 kohm | func, tt | met |
-| whole receiver: output swing | 0.8 to 1.2 V | 0.94 to 1.26 V | func, fast and slow | open (slow) |
-| -3 dB bandwidth, zero off | 5 MHz or more | 9.0 to 13.7 MHz | ac, slow -40 C and fast 125 C | met |
-| VDD current, dark, code 16 | 1.5 mA or less | 1.158 mA | idd, tt | met |
-| Vb settling from a supply ramp | 20 us or less | 4.1 to 5.9 us | startup, fast -40 C and slow 125 C | met |
-| test-mode against bench source | within 1.5% | -0.43 to +0.02% | testmode, tt, slow and fast with mismatch | open (2 of 30 runs gave no value) |
-| lead zero against nominal | within 15% | -9.4 to -3.5% at tt, -25.2% at slow | zero, codes 1 to 7 | open (slow, and 8 runs gave no value) |
-| DC transimpedance after trim | 96 to 104 kohm | 112.2 to 122.0 kohm | trim, tt and slow | open |
-| untrimmed transimpedance (stretch) | 80 to 120 kohm | 104.6 kohm at tt, 27 C | trim | printed |
-| input-referred noise | 8 nA rms or less | 19.3 nA rms | noise, slow 125 C | open |
-| phase margin, first OTRA | 55 degrees or more | 14.6 degrees least | loop, slow -40 C, 10 uA, code 7 | open |
-| phase margin, second OTRA | 55 degrees or more | 6.9 degrees least | loop, tt 125 C, dark, code 7 | open |
-| phase margin, replica OTRA | 55 degrees or more | 53.8 degrees least | loop, slow -40 C | open |
-| phase margin, tuning loop | 55 degrees or more | 9.8 degrees least | loop, slow -40 C | open |
-| least triode overdrive at full scale | 150 mV or more | 302 mV least | ovd, slow 125 C | open (the tt -40 C run gave no value) |
+| whole receiver at tt: transimpedance | 90 to 110 kohm | 101.97 kohm | func, tt | met |
+| whole receiver: output swing | 0.8 to 1.2 V | 0.925 to 1.123 V | func, fast and slow | met |
+| DC transimpedance after trim | 96 to 104 kohm | 98.8 to 105.2 kohm | trim, fast -40 C highest | open |
+| untrimmed transimpedance (stretch) | 80 to 120 kohm | 91.9 to 112.2 kohm | trim, fast 27 C and slow -40 C | printed |
+| test-mode against bench source | within 1.5% | -0.28 to +0.42% | testmode, 23 of the 30 mismatch samples | met in those |
+| -3 dB bandwidth, zero off | 5 MHz or more | 7.92 to 16.1 MHz | ac, slow 125 C and fast -40 C | met |
+| input-referred noise, 10 kHz to 5 MHz | 8 nA rms or less | 20.39 nA rms | noise, slow 125 C | open |
+| least triode overdrive at full scale | 150 mV or more | 341.7 mV | ovd, slow -40 C, PD input pair | met |
+| VDD current, dark, code 16 | 1.5 mA or less | 1.186 mA | idd, tt | met |
+| phase margin, first OTRA | 55 degrees or more | 15.1 degrees least | loop, slow -40 C, dark, code 7 | open |
+| phase margin, second OTRA | 55 degrees or more | 12.0 degrees least | loop, tt 125 C, dark, code 0 | open |
+| phase margin, replica OTRA | 55 degrees or more | 53.8 degrees least | loop, slow -40 C, dark, code 7 | open |
+| phase margin, tuning loop | 55 degrees or more | 53.6 degrees least | loop, slow -40 C, test mode | open |
+| Vb settling from a supply ramp | 20 us or less | STARTUP_VB | startup | STATUS_SU |
+| THD at 0.5 V peak, 100 kHz (stretch) | -46 dBc or less | -26.1 dBc | thd, tt, on the earlier cells with Vx at 1.28 V | printed |
 
-Every figure is a schematic figure: a transistor-level ngspice run of the cells in cells/ with
-junction areas and estimated wire loads. No figure comes from an extracted layout or from the model
-yet, and the layout, the model, the logic's own bench and flow, THD and the planted faults are not
-built yet.
+Rows of the project's own, in signoff/visoran.toml:
+
+| row | limit | result | bench, corner | status |
+|---|---|---|---|---|
+| zero-code step, 0 to 7 in the dark | 20 mV or less | 26.0 to 1703.4 mV | zero_step, slow and fast | open |
+| Va above Vb after the VDD ramp | 0 mV or more | VA_VB | startup | STATUS_VAVB |
+| IREF pin, with IREF ahead of or after VDD | 1.1 V or less | PIN_SU | startup | STATUS_PIN |
+| IN, OUT and ATB with IREF ahead of VDD | -50 mV or more | LOW_SU | startup | STATUS_LOW |
+| IREF pin at 10 uA | 1.1 V or less | 0.900 to 1.051 V | ctrl_block, fast 125 C and slow -40 C | met |
+| injected current against 10 uA | within 0.4% | -0.107 to -0.089% | ctrl_block, every corner at -40, 27 and 125 C | met |
+| same, mismatch samples | within 0.4% | -0.177 to -0.026% | ctrl_block, tt, 9 of 10 samples read here | met in those |
+| injected current, 100 Mohm against 1 Gohm shunt | 0.2% or less | 0.086 to 0.095% | ctrl_block | met |
+| ATB tap on-resistance | 5 kohm or more | 5.60 kohm least | ctrl_block, fast -40 C | met |
+| IREF clamp leakage at 1.1 V | 1 nA or less | 0.077 nA most | ctrl_block, fast 125 C | met |
+| trim code through rx_ctrl and the shifters | 21 | 21 | ctrl_block, every run | met |
+
+The loop figures are the least of 29 of its 48 combinations (tt and slow), and the fast corner's
+were not run. The zero bench (lead zero against nominal, within 15% at codes 1 to 7) ran once on
+this revision, at the slow corner and code 1, and read -29.2%. The mismatch record of the trim
+(make mismatch_trim) and the crossing corners (make crossings) were not run.
 
 ## Use
 
