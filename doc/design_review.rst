@@ -144,8 +144,9 @@ Cases of the second reading
        either supply first and IREF at any time, and row va_over_vb holds Va above Vb after the VDD
        ramp.
      - tune_block with Vb forced to 3.4 V at 3.6 V: latched without the clamp, locked within 2 us of
-       release with it. startup bench at slow and 125 C: 12.1 us, Va at least 1.25 mV above Vb
-       after the ramp, replica within 0.22 mV of the tap.
+       release with it. startup bench at tt and at the slow corner and -40 C, every supply
+       order and IREF case: 8.98 to 12.46 us, Va at least 1.21 mV above Vb after the ramp, replica
+       within 0.7 mV of the tap.
    * - S2
      - The triode devices are RC lines, and quasi-static models hide their phase lag.
      - serious
