@@ -89,8 +89,8 @@ Findings of the first review
      - The level shifters float when VDD comes up before VDDD.
      - moderate
      - vddd_mon holds every lshv at its reset level while VDDD is low.
-     - startup bench, VDDD held at 0 V for 20 us, slow and 125 C: tap gate 0.35 mV, injector gate
-       9.8 uV, ATB leak 0.055 nA. ctrl_block: IN leak 1.7 pA or less at every corner.
+     - startup bench, VDDD held at 0 V for 20 us, slow and 125 C: tap gate 0.34 mV, injector gate
+       5.8 uV, ATB leak 0.055 nA. ctrl_block: IN leak 1.7 pA or less at every corner.
    * - R11
      - The ATB load can take the PD loop's margin in test mode.
      - moderate
@@ -146,7 +146,7 @@ Cases of the second reading
      - tune_block with Vb forced to 3.4 V at 3.6 V: latched without the clamp, locked within 2 us of
        release with it. startup bench at tt and at the slow corner and -40 C, every supply
        order and IREF case: 8.98 to 12.46 us, Va at least 1.21 mV above Vb after the ramp, replica
-       within 0.7 mV of the tap.
+       within 0.7 mV of the tap in every case read.
    * - S2
      - The triode devices are RC lines, and quasi-static models hide their phase lag.
      - serious
