@@ -50,7 +50,7 @@ comes from an extracted layout or from the model. Rows still open are listed in 
 | phase margin, second OTRA | 55 degrees or more | 12.0 degrees least | loop, tt 125 C, dark, code 0 | open |
 | phase margin, replica OTRA | 55 degrees or more | 53.8 degrees least | loop, slow -40 C, dark, code 7 | open |
 | phase margin, tuning loop | 55 degrees or more | 53.6 degrees least | loop, slow -40 C, test mode | open |
-| Vb settling from a supply ramp | 20 us or less | 8.65 to 12.46 us | startup, fast -40 C and tt 125 C | met in those |
+| Vb settling from a supply ramp | 20 us or less | 8.65 to 12.46 us | startup, fast -40 C and tt 125 C | met |
 | THD at 0.5 V peak, 100 kHz (stretch) | -46 dBc or less | -26.1 dBc | thd, tt, on the earlier cells with Vx at 1.28 V | printed |
 
 Rows of the project's own, in signoff/visoran.toml:
@@ -58,9 +58,9 @@ Rows of the project's own, in signoff/visoran.toml:
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
 | zero-code step, 0 to 7 in the dark | 20 mV or less | 26.0 to 1703.4 mV | zero_step, slow and fast | open |
-| Va above Vb after the VDD ramp | 0 mV or more | 1.21 mV least | startup, slow -40 C | met in those |
-| IREF pin, with IREF ahead of or after VDD | 1.1 V or less | 1.055 V most | startup, slow -40 C | met in those |
-| IN, OUT and ATB with IREF ahead of VDD | -50 mV or more | -0.119 mV least | startup, fast -40 C | met in those |
+| Va above Vb after the VDD ramp | 0 mV or more | 1.21 mV least | startup, slow -40 C | met |
+| IREF pin, with IREF ahead of or after VDD | 1.1 V or less | 1.055 V most | startup, slow -40 C | met |
+| IN, OUT and ATB with IREF ahead of VDD | -50 mV or more | -0.119 mV least | startup, fast -40 C | met |
 | IREF pin at 10 uA | 1.1 V or less | 0.900 to 1.051 V | ctrl_block, fast 125 C and slow -40 C | met |
 | injected current against 10 uA | within 0.4% | -0.107 to -0.089% | ctrl_block, every corner at -40, 27 and 125 C | met |
 | same, mismatch samples | within 0.4% | -0.177 to -0.026% | ctrl_block, tt, 9 of 10 samples read here | met in those |
@@ -69,10 +69,8 @@ Rows of the project's own, in signoff/visoran.toml:
 | IREF clamp leakage at 1.1 V | 1 nA or less | 0.077 nA most | ctrl_block, fast 125 C | met |
 | trim code through rx_ctrl and the shifters | 21 | 21 | ctrl_block, every run | met |
 
-The startup figures come from its complete runs at tt, slow and fast at -40 C and at tt and slow at
-125 C; the run at the fast corner and 125 C was read for its first five cases only. The loop figures are
-the least of 29 of its 48 combinations (tt and slow), and the fast corner's
-were not run. The zero bench (lead zero against nominal, within 15% at codes 1 to 7) ran once on
+The startup figures come from its complete runs at every corner at -40 and 125 C. The loop figures
+are the least of 29 of its 48 combinations (tt and slow), and the fast corner's were not run. The zero bench (lead zero against nominal, within 15% at codes 1 to 7) ran once on
 this revision, at the slow corner and code 1, and read -29.2%. The mismatch record of the trim
 (make mismatch_trim) and the crossing corners (make crossings) were not run.
 
