@@ -63,7 +63,7 @@ Rows of the project's own, in signoff/visoran.toml:
 | IN, OUT and ATB with IREF ahead of VDD | -50 mV or more | -0.119 mV least | startup, fast -40 C | met |
 | IREF pin at 10 uA | 1.1 V or less | 0.900 to 1.051 V | ctrl_block, fast 125 C and slow -40 C | met |
 | injected current against 10 uA | within 0.4% | -0.107 to -0.089% | ctrl_block, every corner at -40, 27 and 125 C | met |
-| same, mismatch samples | within 0.4% | -0.177 to -0.026% | ctrl_block, tt, 9 of 10 samples read here | met in those |
+| same, 10 mismatch samples | within 0.4% | -0.179 to -0.026% | ctrl_block, tt | met |
 | injected current, 100 Mohm against 1 Gohm shunt | 0.2% or less | 0.086 to 0.095% | ctrl_block | met |
 | ATB tap on-resistance | 5 kohm or more | 5.60 kohm least | ctrl_block, fast -40 C | met |
 | IREF clamp leakage at 1.1 V | 1 nA or less | 0.077 nA most | ctrl_block, fast 125 C | met |
