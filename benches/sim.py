@@ -234,7 +234,9 @@ def settle(corner, params, name="settle", temp=None, supplies=None, parents=None
              if node != "time" and "#" not in node and not node.startswith("xctl.")]
     if not any(line.startswith(".nodeset v(xb.xdut.vb)") for line in lines):
         raise SimError(f"{name} state has no Vb")
-    return State("\n".join(lines), line_levels(values, values.get("vddd", 0.0) or 1.0))
+    if not values.get("vddd", 0.0) > 0.0:
+        raise SimError(f"{name} state has no VDDD to judge the control lines by")
+    return State("\n".join(lines), line_levels(values, values["vddd"]))
 
 
 def echo(*names):
