@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BENCHES := trim zero testmode ac noise loop ovd idd func startup thd zero_step ctrl_block
 
-.PHONY: all rtl macro test signoff crossings mismatch_trim pending $(BENCHES)
+.PHONY: all rtl macro test signoff crossings pending $(BENCHES)
 
 all: rtl
 
@@ -33,10 +33,6 @@ signoff: rtl
 CROSSINGS := fast_low,ff_wcs,ss_bcs
 crossings: rtl
 	signoff sim benches/crossings.toml ctrl_block func --corner $(CROSSINGS) --out build/crossings
-
-# mismatch samples trimmed at 27 C and taken to -40 and 125 C, outside CI
-mismatch_trim: rtl
-	signoff sim benches/records.toml trim --corner tt --out build/records
 
 pending:
 	@cat signoff/pending

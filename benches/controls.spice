@@ -105,3 +105,31 @@ xz2 z2 l_z2 vddd vss tester_pin
 xtap tap l_tap vddd vss tester_pin
 xinj inj l_inj vddd vss tester_pin
 .ends
+
+* the held lines changing together at a time, as a clock edge of rx_ctrl changes them
+.subckt stepped_lines t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd vss
++ params: at=1u b_t0=0 b_t1=0 b_t2=0 b_t3=0 b_t4=1 b_zon=0 b_z0=0 b_z1=0 b_z2=0 b_tap=0 b_inj=0
++ a_t0=0 a_t1=0 a_t2=0 a_t3=0 a_t4=1 a_zon=0 a_z0=0 a_z1=0 a_z2=0 a_tap=0 a_inj=0
+vt0 l_t0 vss pwl(0 {b_t0} {at} {b_t0} {at + 1n} {a_t0})
+vt1 l_t1 vss pwl(0 {b_t1} {at} {b_t1} {at + 1n} {a_t1})
+vt2 l_t2 vss pwl(0 {b_t2} {at} {b_t2} {at + 1n} {a_t2})
+vt3 l_t3 vss pwl(0 {b_t3} {at} {b_t3} {at + 1n} {a_t3})
+vt4 l_t4 vss pwl(0 {b_t4} {at} {b_t4} {at + 1n} {a_t4})
+vzon l_zon vss pwl(0 {b_zon} {at} {b_zon} {at + 1n} {a_zon})
+vz0 l_z0 vss pwl(0 {b_z0} {at} {b_z0} {at + 1n} {a_z0})
+vz1 l_z1 vss pwl(0 {b_z1} {at} {b_z1} {at + 1n} {a_z1})
+vz2 l_z2 vss pwl(0 {b_z2} {at} {b_z2} {at + 1n} {a_z2})
+vtap l_tap vss pwl(0 {b_tap} {at} {b_tap} {at + 1n} {a_tap})
+vinj l_inj vss pwl(0 {b_inj} {at} {b_inj} {at + 1n} {a_inj})
+xt0 t0 l_t0 vddd vss tester_pin
+xt1 t1 l_t1 vddd vss tester_pin
+xt2 t2 l_t2 vddd vss tester_pin
+xt3 t3 l_t3 vddd vss tester_pin
+xt4 t4 l_t4 vddd vss tester_pin
+xzon zon l_zon vddd vss tester_pin
+xz0 z0 l_z0 vddd vss tester_pin
+xz1 z1 l_z1 vddd vss tester_pin
+xz2 z2 l_z2 vddd vss tester_pin
+xtap tap l_tap vddd vss tester_pin
+xinj inj l_inj vddd vss tester_pin
+.ends

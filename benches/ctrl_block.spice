@@ -4,6 +4,7 @@
 .include cells/vddd_mon.spice
 .include cells/test_inj.spice
 .include cells/bias.spice
+.include benches/controls.spice
 
 .option method=gear reltol=1e-4
 
@@ -37,40 +38,12 @@ xiz2 zsel2 z2_src vddd 0 sg13g2_inv_1
 xiz1 zsel1 z1_src vddd 0 sg13g2_inv_1
 xiz0 zsel0 z0_src vddd 0 sg13g2_inv_1
 
-* rx_ctrl, ports in declaration order, vectors msb first
-* the clock gets a single threshold, because a band turns 0 -> x -> 1 into two edges
-.model to_logic adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
-.model from_logic dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=100p t_fall=100p)
-.model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rx_ctrl.vvp"]
-aadc [test trim_pin4 trim_pin3 trim_pin2 trim_pin1 trim_pin0 zsel2 zsel1 zsel0 clk rst_n]
-+ [d_test d_trim_pin4 d_trim_pin3 d_trim_pin2 d_trim_pin1 d_trim_pin0 d_zsel2 d_zsel1 d_zsel0 d_clk d_rst_n] to_logic
-actrl [d_test d_trim_pin4 d_trim_pin3 d_trim_pin2 d_trim_pin1 d_trim_pin0 d_zsel2 d_zsel1 d_zsel0 d_clk d_rst_n]
-+ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zon d_z2 d_z1 d_z0 d_tap d_inj] rtl
-adac [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_zon d_z2 d_z1 d_z0 d_tap d_inj]
-+ [r_trim4 r_trim3 r_trim2 r_trim1 r_trim0 r_zon r_z2 r_z1 r_z0 r_tap r_inj] from_logic
-
-* kit inverter pairs as the logic outputs, trim4 through one inverter only
-xotrim4 l_trim4b r_trim4 vddd 0 sg13g2_inv_1
-xotrim3 m_trim3 r_trim3 vddd 0 sg13g2_inv_1
-xotrim2 m_trim2 r_trim2 vddd 0 sg13g2_inv_1
-xotrim1 m_trim1 r_trim1 vddd 0 sg13g2_inv_1
-xotrim0 m_trim0 r_trim0 vddd 0 sg13g2_inv_1
-xozon m_zon r_zon vddd 0 sg13g2_inv_1
-xoz2 m_z2 r_z2 vddd 0 sg13g2_inv_1
-xoz1 m_z1 r_z1 vddd 0 sg13g2_inv_1
-xoz0 m_z0 r_z0 vddd 0 sg13g2_inv_1
-xotap m_tap r_tap vddd 0 sg13g2_inv_1
-xoinj m_inj r_inj vddd 0 sg13g2_inv_1
-xptrim3 l_trim3 m_trim3 vddd 0 sg13g2_inv_1
-xptrim2 l_trim2 m_trim2 vddd 0 sg13g2_inv_1
-xptrim1 l_trim1 m_trim1 vddd 0 sg13g2_inv_1
-xptrim0 l_trim0 m_trim0 vddd 0 sg13g2_inv_1
-xpzon l_zon m_zon vddd 0 sg13g2_inv_1
-xpz2 l_z2 m_z2 vddd 0 sg13g2_inv_1
-xpz1 l_z1 m_z1 vddd 0 sg13g2_inv_1
-xpz0 l_z0 m_z0 vddd 0 sg13g2_inv_1
-xptap l_tap m_tap vddd 0 sg13g2_inv_1
-xpinj l_inj m_inj vddd 0 sg13g2_inv_1
+* rx_ctrl behind its bridges and output buffers; trim4 goes through one more inverter,
+* as in the macro, so that hold leaves it high
+.model rx_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rx_ctrl.vvp"]
+xrtl test trim_pin4 trim_pin3 trim_pin2 trim_pin1 trim_pin0 zsel2 zsel1 zsel0 clk rst_n
++ l_trim0 l_trim1 l_trim2 l_trim3 l_trim4 l_zon l_z0 l_z1 l_z2 l_tap l_inj vddd 0 controller
+xinv4 l_trim4b l_trim4 vddd 0 sg13g2_inv_1
 
 * level shifters, trim4 with y and yb swapped so that hold leaves it high
 xmon vddd hold vdd 0 vddd_mon

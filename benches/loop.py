@@ -110,7 +110,7 @@ def main():
     texts, nodes = instrumented(corner)
     params = sim.pin_state(corner)
     injections = ".param " + " ".join(f"vinj_{loop}=0 iinj_{loop}=0" for loop in BREAKS) + "\n"
-    state = sim.settle(corner, params, parents=texts, body_head=injections, channel=True)
+    state = sim.settle(corner, params)
     body = injections + state.nodesets + "\n" + sim.receiver(params, control(nodes, texts), held=state.lines)
     text = sim.deck(corner, body, title="visoran loop gain", parents=texts, channel=True)
     wanted = [f"phase_{loop}_deg" for loop in BREAKS] + [f"fu_{loop}_mhz" for loop in BREAKS]

@@ -1,5 +1,7 @@
 """Deck assembly and ngspice runs for the command benches."""
 
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -15,6 +17,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 OP_FAILURES = ("source stepping failed", "Transient op failed", "could not be simulated", "timestep too small",
                "Timestep too small")
 CHANNEL_SEGMENTS = 8
+SHARED = ROOT / "build" / "shared_runs"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -106,33 +109,53 @@ def channelled(text):
     return re.sub(r"(?im)^(x\S+\s.*\s)mos_pair[ \t]*$", r"\1mos_pair_channel", text)
 
 
-def deck(corner, body, temp=None, supplies=None, title="visoran command bench", parents=None, channel=False):
+def header(corner, temp=None, supplies=None, nominal=False):
+    """The corner's model lines, with the deck's own temperature and supplies.
+
+    The run's comment and parameter lines are left out, so that runs of one corner at other
+    temperatures or pin states give the same text. nominal drops the mismatch sections, for
+    a state that only seeds operating points.
+    """
+    lines = []
+    for line in corner.header.read_text().splitlines():
+        word = line.strip().lower()
+        if word.startswith(("*", ".temp", ".param")):
+            continue
+        if nominal:
+            line = re.sub(r"_mismatch\b", "", line)
+            line = re.sub(r"\bseed=\d+\s*", "", line)
+        lines.append(line)
+    lines.append(f".temp {corner.temp if temp is None else temp:g}")
+    values = {"vdd": corner.vdd, "vddd": corner.vddd}
+    values.update(supplies or {})
+    lines += [f".param {name}={value:g}" for name, value in values.items()]
+    return "\n".join(lines)
+
+
+def deck(corner, body, temp=None, supplies=None, title="visoran command bench", parents=None, channel=False,
+         nominal=False):
     """A whole deck: the corner's header and cells, the parents and fixtures, then the body.
 
     temp and supplies (a dict such as {"vdd": 3.3, "vddd": 1.2}) override the corner's,
     parents maps a parent's path to text that stands in for it, and channel puts
     segmented pairs in every parent.
     """
-    netlist = corner.netlist.read_text()
-    parts = [title, corner.header.read_text(), netlist]
+    # the netlist's comment lines name the bench, and would keep benches from sharing a run
+    netlist = "\n".join(line for line in corner.netlist.read_text().splitlines() if not line.startswith("*"))
+    parts = [title, header(corner, temp, supplies, nominal), netlist]
     parents = parents or {}
     texts = [parents.get(name) or (ROOT / name).read_text() for name in PARENTS]
     if channel:
         parts.append(channel_pair(netlist))
         texts = [channelled(text) for text in texts]
     parts += texts + [(ROOT / name).read_text() for name in FIXTURES]
-    if temp is not None:
-        parts.append(f".temp {temp}")
-    for name, value in (supplies or {}).items():
-        parts.append(f".param {name}={value}")
     parts.append(body)
     parts.append(".end")
     return "\n".join(parts) + "\n"
 
 
-def run(corner, name, text, wanted):
-    """Run one deck in the corner's folder and return the wanted figures."""
-    folder = corner.folder / name
+def _ngspice(folder, name, text):
+    """Run one deck in a folder and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
     path = folder / f"{name}.spice"
@@ -145,6 +168,11 @@ def run(corner, name, text, wanted):
     for symptom in OP_FAILURES:
         if symptom in log:
             raise SimError(f"{name}: an operating point failed ({symptom}), see {folder / (name + '.log')}")
+    return log
+
+
+def figures_of(log, wanted, where):
+    """The wanted "name = value" figures of a log, each finite."""
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
@@ -155,19 +183,51 @@ def run(corner, name, text, wanted):
                 continue
     for key in wanted:
         if key not in figures or not math.isfinite(figures[key]):
-            raise SimError(f"{name} printed no value for {key}, see {folder / (name + '.log')}")
+            raise SimError(f"printed no value for {key}, see {where}")
     return {key: figures[key] for key in wanted}
+
+
+def run(corner, name, text, wanted):
+    """Run one deck in the corner's folder and return the wanted figures."""
+    folder = corner.folder / name
+    return figures_of(_ngspice(folder, name, text), wanted, folder / f"{name}.log")
+
+
+def shared_folder(corner, name, text):
+    """Run a deck that other runs of the same sign-off build word for word, once, and return its folder.
+
+    The folder is named by the text's hash, and a lock makes the other runs wait for the
+    first. The run's own folder gets a note of where the deck ran.
+    """
+    key = hashlib.sha256(text.encode()).hexdigest()[:24]
+    folder = SHARED / f"{name}_{key}"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (folder / "done").exists():
+            _ngspice(folder, name, text)
+            (folder / "done").write_text("")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    (corner.folder / f"{name}.where").write_text(f"{folder}\n")
+    return folder
+
+
+def shared_run(corner, name, text, wanted):
+    """run() for a deck that other runs share word for word."""
+    folder = shared_folder(corner, name, text)
+    return figures_of((folder / f"{name}.log").read_text(), wanted, folder / f"{name}.log")
 
 
 RTL_MODEL = f'.model rx_ctrl_rtl d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rx_ctrl.vvp"]'
 CONTROL_LINES = ("t0", "t1", "t2", "t3", "t4", "zon", "z0", "z1", "z2", "tap", "inj")
 
 
-def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None):
+def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None, stepped=None):
     """Body of a deck with the macro on its bench, its controls, and a control block.
 
     The controls come from rx_ctrl behind static pins, or, for operating points, from
-    held, the line levels (0 or 1) that a transient of rx_ctrl left.
+    held, the line levels (0 or 1, or parameter expressions) that rx_ctrl gave, or from
+    stepped, a (before, after, time) change of the held levels.
     """
     values = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
     values.update(params)
@@ -176,13 +236,20 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None
              "vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
              "vddd vddd 0 dc {vddd} pwl(0 0 1u 0 2u {vddd})",
              "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})"]
-    if held is None:
+    if stepped is not None:
+        # a transient from the operating point keeps the supplies and the light as they are
+        lines[-3:] = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}", "vlight light 0 dc {iph}"]
+        before, after, time = stepped
+        lines.append("xctl " + " ".join(CONTROL_LINES) + " vddd 0 stepped_lines " +
+                     " ".join(f"b_{line}={before[line]} a_{line}={after[line]}" for line in CONTROL_LINES) +
+                     f" at={time:.9g}")
+    elif held is not None:
+        lines.append("xctl " + " ".join(CONTROL_LINES) + " vddd 0 held_lines " +
+                     " ".join(f"b_{line}={held[line]}" for line in CONTROL_LINES))
+    else:
         lines += [RTL_MODEL,
                   "xctl " + " ".join(CONTROL_LINES) + " vddd 0 static_controls"
                   " trim={trim} zcode={zcode} test={test} start=2u"]
-    else:
-        lines.append("xctl " + " ".join(CONTROL_LINES) + " vddd 0 held_lines " +
-                     " ".join(f"b_{line}={held[line]}" for line in CONTROL_LINES))
     lines += ["xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) + " receiver_bench"
               f" test={{test}} diffusion={diffusion} acmag={acmag} rshunt={rshunt}",
               ".control",
@@ -212,31 +279,113 @@ def line_levels(values, vddd):
     return levels
 
 
-def settle(corner, params, name="settle", temp=None, supplies=None, parents=None, body_head="", channel=False):
-    """The macro powered up in a transient with rx_ctrl, as a State.
+# Nodes set by the control lines get no .nodeset: a level-shifter latch held at its old state
+# while its input has flipped leaves Newton nowhere to go, and so does a switch tree or the
+# tap whose code has changed.
+CONTROLLED = re.compile(r"^(atb|xb\.xdut\.(xls_\w+\..*|c_\w+|t[0-4]b?|zonb?|z[0-2]b?|tenb?|ienb?"
+                        r"|xinj\.[st]|xtune\.xref\..*|xpd\.xzero\..*))$")
 
-    The whole macro has no operating point that Newton finds from zero, so every
-    operating point of a command bench starts from the state that a power-up reaches.
+
+def power_up(corner, temp=None, supplies=None):
+    """.nodeset lines of the macro powered up dark at code 16, nominal devices.
+
+    The whole macro has no operating point that Newton finds from zero, so every operating
+    point starts from the state that a 20 us power-up transient reaches. The transient is
+    shared by every run at the same corner, temperature and supplies, samples included.
     """
+    params = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
     control = "\n".join(["tran 10n 20u 19.95u 10n", "set wr_singlescale", "set wr_vecnames",
                           "wrdata settle.txt all"])
-    text = deck(corner, body_head + receiver(params, control), temp=temp, supplies=supplies,
-                title="visoran power-up", parents=parents, channel=channel)
-    run(corner, name, text, ())
-    rows = [line.split() for line in (corner.folder / name / "settle.txt").read_text().splitlines() if line.strip()]
+    text = deck(corner, receiver(params, control), temp=temp, supplies=supplies, title="visoran power-up",
+                nominal=True)
+    folder = shared_folder(corner, "settle", text)
+    rows = [line.split() for line in (folder / "settle.txt").read_text().splitlines() if line.strip()]
     if len(rows) < 2:
-        raise SimError(f"{name} wrote no state")
+        raise SimError(f"{folder} wrote no state")
     names, last = rows[0], rows[-1]
     if len(names) != len(last):
-        raise SimError(f"{name} wrote a garbled state")
+        raise SimError(f"{folder} wrote a garbled state")
     values = {node: float(value) for node, value in zip(names, last)}
     lines = [f".nodeset v({node})={value:.6g}" for node, value in values.items()
-             if node != "time" and "#" not in node and not node.startswith("xctl.")]
+             if node != "time" and "#" not in node and not node.startswith("xctl.") and node not in CONTROL_LINES
+             and not CONTROLLED.match(node)]
     if not any(line.startswith(".nodeset v(xb.xdut.vb)") for line in lines):
-        raise SimError(f"{name} state has no Vb")
-    if not values.get("vddd", 0.0) > 0.0:
-        raise SimError(f"{name} state has no VDDD to judge the control lines by")
-    return State("\n".join(lines), line_levels(values, values["vddd"]))
+        raise SimError(f"{folder} state has no Vb")
+    return "\n".join(lines)
+
+
+def decode(corner, states):
+    """The control-line levels that rx_ctrl gives for each pin state, from one logic transient.
+
+    Each state is loaded by a clock 1 us after the one before, and its lines are read
+    just before the next.
+    """
+    period = 1e-6
+    start = VDDD_UP + 1e-6
+    reset = [(0.0, 0), (VDDD_UP + 0.2e-6, 0), (VDDD_UP + 0.21e-6, 1), (VDDD_UP + 0.4e-6, 1),
+             (VDDD_UP + 0.41e-6, 0), (VDDD_UP + 0.6e-6, 0), (VDDD_UP + 0.61e-6, 1)]
+    patterns = {pin: [(0.0, pin_levels(**states[0])[pin])] for pin in PINS}
+    clock = [(0.0, 0)]
+    reads = []
+    for index, state in enumerate(states):
+        begin = start + index * period
+        if index > 0:
+            for pin in PINS:
+                previous = patterns[pin][-1][1]
+                patterns[pin] += [(begin, previous), (begin + EDGE, pin_levels(**state)[pin])]
+        edge = begin + CLOCK_DELAY
+        clock += [(edge, 0), (edge + 1e-9, 1), (edge + 100e-9, 1), (edge + 101e-9, 0)]
+        reads.append(begin + period - 50e-9)
+    lines = [f"vddd vddd 0 pwl(0 0 {VDDD_UP:.3g} {{vddd}})", RTL_MODEL]
+    for pin, points in list(patterns.items()) + [("clk", clock), ("rst_n", reset)]:
+        lines += [f"vlevel_{pin} level_{pin} 0 {_pwl(points)}",
+                  f"xpin_{pin} {pin} level_{pin} vddd 0 tester_pin"]
+    lines.append("xrtl " + " ".join(PINS) + " clk rst_n " + " ".join(CONTROL_LINES) + " vddd 0 controller")
+    control = [".control", f"tran 10n {reads[-1] + 50e-9:.9g} 0 10n"]
+    for index, time in enumerate(reads):
+        for line in CONTROL_LINES + ("vddd",):
+            control += [f"meas tran {line}_{index} find v({line}) at={time:.9g}",
+                        f'echo "{line}_{index} = $&{line}_{index}"']
+    control.append(".endc")
+    wanted = [f"{line}_{index}" for index in range(len(states)) for line in CONTROL_LINES + ("vddd",)]
+    text = "visoran control decode\n" + header(corner, temp=27, nominal=True) + "\n" + \
+        (ROOT / "benches/controls.spice").read_text() + "\n".join(lines + control) + "\n.end\n"
+    figures = shared_run(corner, "decode", text, wanted)
+    return [line_levels({line: figures[f"{line}_{index}"] for line in CONTROL_LINES},
+                        figures[f"vddd_{index}"]) for index in range(len(states))]
+
+
+def settle(corner, params, temp=None, supplies=None):
+    """The powered-up state and the control lines of one pin state."""
+    return State(power_up(corner, temp, supplies), decode(corner, [params])[0])
+
+
+def operating_points(corner, states, probes, name="op", temp=None, supplies=None, title="visoran operating points",
+                     rshunt="100meg", shared=False):
+    """Probe voltages at the operating point of each pin state (trim, zcode, test, iph).
+
+    Each state's lines come from rx_ctrl, and every point starts from the power-up state.
+    The values print as PROBE_K for state K.
+    """
+    nodesets = power_up(corner, temp, supplies)
+    levels = decode(corner, states)
+    held = {line: f"{{line_{line}}}" for line in CONTROL_LINES}
+    first = {key: value for key, value in states[0].items()}
+    control = []
+    for index, (state, lines) in enumerate(zip(states, levels)):
+        values = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
+        values.update(state)
+        control += [f"alterparam line_{line}={lines[line]}" for line in CONTROL_LINES]
+        control += [f"alterparam {key}={value}" for key, value in values.items()]
+        control += ["reset", "op"]
+        for probe in probes:
+            label = f"{probe.split('.')[-1]}_{index}"
+            control += [f"let {label} = v({probe})", f'echo "{label} = $&{label}"']
+    head = ".param " + " ".join(f"line_{line}={levels[0][line]}" for line in CONTROL_LINES)
+    body = nodesets + "\n" + head + "\n" + receiver(first, "\n".join(control), rshunt=rshunt, held=held)
+    text = deck(corner, body, temp=temp, supplies=supplies, title=title)
+    wanted = [f"{probe.split('.')[-1]}_{index}" for index in range(len(states)) for probe in probes]
+    return (shared_run if shared else run)(corner, name, text, wanted)
 
 
 def echo(*names):
@@ -263,54 +412,6 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value}" for time, value in points) + ")"
 
 
-def schedule(steps, probes, end_guard=0.2e-6, window=1.0e-6, step=20e-9, rshunt="100meg"):
-    """Body of a transient that powers the macro up and then walks through pin states.
-
-    steps is a list of (start time, state) with the first at 0; state holds trim, zcode, test
-    and iph. The pins go through rx_ctrl, which a clock loads after each change. Each probe
-    is averaged over the last window of each state, as a tester reads it once the state has
-    settled, and printed as NAME_K for state K.
-    """
-    ends = [start for start, _ in steps[1:]]
-    stop = ends[-1] + 4e-6 if ends else 20e-6
-    ends.append(stop)
-    light = [(0.0, 0)]
-    patterns = {pin: [(0.0, pin_levels(**steps[0][1])[pin])] for pin in PINS}
-    reset = [(0.0, 0), (VDDD_UP + 0.2e-6, 0), (VDDD_UP + 0.21e-6, 1), (VDDD_UP + 0.4e-6, 1),
-             (VDDD_UP + 0.41e-6, 0), (VDDD_UP + 0.6e-6, 0), (VDDD_UP + 0.61e-6, 1)]
-    clock = [(0.0, 0)]
-    for start, state in steps:
-        edge = max(start, VDDD_UP + 0.5e-6) + CLOCK_DELAY
-        clock += [(edge, 0), (edge + 1e-9, 1), (edge + 100e-9, 1), (edge + 101e-9, 0)]
-        if start > 0:
-            for pin in PINS:
-                previous = patterns[pin][-1][1]
-                patterns[pin] += [(start, previous), (start + EDGE, pin_levels(**state)[pin])]
-        previous = light[-1][1]
-        light += [(max(start, 5e-6), previous), (max(start, 5e-6) + 50e-9, state.get("iph", 0))]
-    lines = [".option method=gear reltol=1e-4",
-             "vdd vdd 0 pwl(0 0 2u {vdd})",
-             f"vddd vddd 0 pwl(0 0 {VDDD_UP:.3g} {{vddd}})",
-             f"vlight light 0 {_pwl(light)}",
-             RTL_MODEL]
-    for pin, points in list(patterns.items()) + [("clk", clock), ("rst_n", reset)]:
-        lines += [f"vlevel_{pin} level_{pin} 0 {_pwl(points)}",
-                  f"xpin_{pin} {pin} level_{pin} vddd 0 tester_pin"]
-    lines.append("xrtl " + " ".join(PINS) + " clk rst_n " + " ".join(CONTROL_LINES) + " vddd 0 controller")
-    # the schedule gives the light itself, so the photodiode takes no test-mode share off it
-    lines.append("xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) +
-                 f" receiver_bench test=0 diffusion=0.3 rshunt={rshunt}")
-    control = [".control", "save " + " ".join(f"v({probe})" for probe in probes),
-               f"tran {step:.3g} {stop:.9g} 0 {step:.3g}"]
-    for index, end in enumerate(ends):
-        for probe in probes:
-            name = f"{probe.split('.')[-1]}_{index}"
-            control += [f"meas tran {name} avg v({probe}) from={end - end_guard - window:.9g} to={end - end_guard:.9g}",
-                        f'echo "{name} = $&{name}"']
-    control.append(".endc")
-    return "\n".join(lines + control)
-
-
 def pin_state(corner):
     """The deck parameters that a corner's run sets, with their defaults."""
     return {key: corner.param(key, default) for key, default in
@@ -321,7 +422,7 @@ def small_signal(name, control, names, extra="", channel=False):
     """Print the figures of a small-signal analysis about the powered-up operating point."""
     corner = Corner()
     params = pin_state(corner)
-    state = settle(corner, params, channel=channel)
+    state = settle(corner, params)
     body = state.nodesets + "\n" + extra + receiver(params, control + echo(*names), diffusion=0, acmag=1,
                                                     held=state.lines)
     figures = run(corner, name, deck(corner, body, title=f"visoran {name}", channel=channel), names)

@@ -12,28 +12,23 @@ FULL_SCALE = 10e-6
 def readings(corner):
     """Dark and injected ATB readings at codes A and B at 27 C and 3.3 V, as the tester takes them.
 
-    zsel[0] high holds the injector off in test mode.
+    zsel[0] high holds the injector off in test mode. Every run of a corner reads the same
+    points, so they are taken once.
     """
-    steps = [(0.0, {"trim": trim.CODE_A, "test": 1, "zcode": 1}),
-             (12e-6, {"trim": trim.CODE_A, "test": 1, "zcode": 0}),
-             (16e-6, {"trim": trim.CODE_B, "test": 1, "zcode": 1}),
-             (24e-6, {"trim": trim.CODE_B, "test": 1, "zcode": 0})]
-    text = sim.deck(corner, sim.schedule(steps, ("atb",)), temp=TRIM_TEMP,
-                    supplies={"vdd": TRIM_VDD, "vddd": TRIM_VDDD}, title="visoran trim readings")
-    values = sim.run(corner, "readings", text, ("atb_0", "atb_1", "atb_2", "atb_3"))
+    states = [{"trim": trim.CODE_A, "test": 1, "zcode": 1}, {"trim": trim.CODE_A, "test": 1, "zcode": 0},
+              {"trim": trim.CODE_B, "test": 1, "zcode": 1}, {"trim": trim.CODE_B, "test": 1, "zcode": 0}]
+    values = sim.operating_points(corner, states, ("atb",), name="readings", temp=TRIM_TEMP,
+                                  supplies={"vdd": TRIM_VDD, "vddd": TRIM_VDDD}, title="visoran trim readings",
+                                  shared=True)
     return trim.Readings(dark_a=values["atb_0"], inj_a=values["atb_1"], dark_b=values["atb_2"],
                          inj_b=values["atb_3"], iinj=FULL_SCALE, vdd=TRIM_VDD)
 
 
 def transimpedance(corner, trimmed):
     """Dark and full-scale OUT at the trimmed code, then at mid-scale, at the corner."""
-    # Vb takes up to 12 us from power-up at the slow corner and 125 C
-    steps = [(0.0, {"trim": trimmed}),
-             (18e-6, {"trim": trimmed, "iph": FULL_SCALE}),
-             (22e-6, {"trim": trim.MID_CODE}),
-             (30e-6, {"trim": trim.MID_CODE, "iph": FULL_SCALE})]
-    text = sim.deck(corner, sim.schedule(steps, ("out",)), title="visoran transimpedance")
-    values = sim.run(corner, "transimpedance", text, ("out_0", "out_1", "out_2", "out_3"))
+    states = [{"trim": trimmed}, {"trim": trimmed, "iph": FULL_SCALE},
+              {"trim": trim.MID_CODE}, {"trim": trim.MID_CODE, "iph": FULL_SCALE}]
+    values = sim.operating_points(corner, states, ("out",), name="transimpedance", title="visoran transimpedance")
     return ((values["out_0"] - values["out_1"]) / FULL_SCALE / 1e3,
             (values["out_2"] - values["out_3"]) / FULL_SCALE / 1e3)
 

@@ -14,8 +14,9 @@ def zero_control():
         "op",
         "ac dec 40 10k 20meg",
         "let gain = mag(v(out) / v(xb.xdut.vo1))",
+        "let gain_lf = gain[0]",
         "meas ac fz_hz when gain=1.41421356 rise=1",
-        sim.echo("fz_hz"),
+        sim.echo("fz_hz", "gain_lf"),
     ])
 
 
@@ -29,9 +30,11 @@ def main():
     state = sim.settle(corner, params)
     body = state.nodesets + "\n" + sim.receiver(params, zero_control(), acmag=1, held=state.lines)
     text = sim.deck(corner, body, title=f"visoran zero at code {code}")
-    fz = sim.run(corner, "zero", text, ("fz_hz",))["fz_hz"]
+    figures = sim.run(corner, "zero", text, ("fz_hz", "gain_lf"))
+    fz = figures["fz_hz"]
     nominal = 1.0 / (2 * math.pi * UNIT_F * (1 + code) * R_NOMINAL)
     print(f"trim_code = {trimmed.code}")
+    print(f"gain_lf = {figures['gain_lf']:.4f}")
     print(f"fz_khz = {fz / 1e3:.3f}")
     print(f"fz_nominal_khz = {nominal / 1e3:.3f}")
     print(f"fz_err_pct = {100.0 * (fz - nominal) / nominal:.4f}")

@@ -2,8 +2,8 @@
 
 from benches import sim
 
-CHANGE = 12e-6
-STEPS = [(0.0, {"trim": 16, "zcode": 0}), (CHANGE, {"trim": 16, "zcode": 7})]
+CHANGE = 1e-6
+STATES = [{"trim": 16, "zcode": 0}, {"trim": 16, "zcode": 7}]
 
 
 def step_control():
@@ -24,7 +24,10 @@ def worst_step(rise, fall):
 
 def main():
     corner = sim.Corner()
-    body = sim.schedule(STEPS, ("out",)).replace(".endc", step_control() + "\n.endc")
+    nodesets = sim.power_up(corner)
+    before, after = sim.decode(corner, STATES)
+    control = "\n".join([f"tran 10n {CHANGE + 4e-6:.9g} 0 10n", step_control()])
+    body = nodesets + "\n" + sim.receiver(STATES[0], control, stepped=(before, after, CHANGE))
     figures = sim.run(corner, "zero_step", sim.deck(corner, body, title="visoran zero step"),
                       ("rise_mv", "fall_mv"))
     figures["step_mv"] = worst_step(figures["rise_mv"], figures["fall_mv"])

@@ -108,7 +108,7 @@ Symptom
 Cause
    The regulated inputs, the tuning loop and the level-shifter latches give Newton no path from zero.
 Fix
-   Each command bench powers the macro up in a 20 us transient and starts its operating points from
+   The command benches power the macro up in a 20 us transient and start their operating points from
    the node voltages reached (as .nodeset lines). The ovd, idd, func and startup decks are transient
    testbenches.
 
@@ -273,7 +273,24 @@ Cause
 Fix
    Every deck runs rx_ctrl once. The startup testbench is a command bench that runs each supply order
    as a deck of its own, and the operating-point benches hold the control lines at the levels that
-   rx_ctrl gave in their power-up transient.
+   rx_ctrl gave for their pin state in a logic transient of its own.
+
+Operating points away from the power-up code
+--------------------------------------------
+
+Symptom
+   With the .nodeset lines of a dark power-up at code 16, the operating points at trim code 8, with
+   the tap on, or with the injector on failed gmin and source stepping (tt, 27 C). The same lines
+   gave the operating point at code 16 and at 10 uA of light in 2 to 3 s.
+Cause
+   Each level-shifter latch was held at its power-up state while its input had flipped, and the
+   switch trees, the tap and the injector's steering node were held where the old code left them.
+Fix
+   Nodes that the control lines set (the shifters and their outputs, the trim and zero switch
+   trees, the tap and the steering node) get no .nodeset. One power-up per corner, temperature and
+   supplies, with nominal devices, now seeds every operating point of the command benches, and the
+   trim, test-mode and zero-step readings are operating points (or a transient from one) instead of
+   averages over tester schedules.
 
 Measure named as a node
 -----------------------

@@ -98,8 +98,12 @@ bit gives +45%).
 
 Every bench drives the eleven control lines through rx_ctrl in d_cosim, behind tester pins on kit
 inverters. An Icarus simulation cannot be restarted in one ngspice process, so each deck runs
-rx_ctrl once, and the operating-point benches hold the lines at the levels that rx_ctrl gave in their
-power-up transient.
+rx_ctrl once. The command benches take the line levels of each pin state from a logic transient of
+rx_ctrl alone and hold them at those levels. Their operating points start from the node voltages of
+a 20 us power-up transient (dark, code 16, nominal devices), which runs once for each corner,
+temperature and supply and is shared by every run that needs it (build/shared_runs, named by a hash
+of the deck). The trim, test-mode and transimpedance readings are operating points, and the zero
+step is a transient from one.
 
 ## Sign-off
 
