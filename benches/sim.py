@@ -237,8 +237,10 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None
              "vddd vddd 0 dc {vddd} pwl(0 0 1u 0 2u {vddd})",
              "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})"]
     if stepped is not None:
-        # a transient from the operating point keeps the supplies and the light as they are
-        lines[-3:] = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}", "vlight light 0 dc {iph}"]
+        # a transient from the operating point keeps the supplies, and steps the light with the lines
+        light = values.get("iph_after", values["iph"])
+        lines[-3:] = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}",
+                      f"vlight light 0 dc {{iph}} pwl(0 {{iph}} {stepped[2]:.9g} {{iph}} {stepped[2] + 50e-9:.9g} {light})"]
         before, after, time = stepped
         lines.append("xctl " + " ".join(CONTROL_LINES) + " vddd 0 stepped_lines " +
                      " ".join(f"b_{line}={before[line]} a_{line}={after[line]}" for line in CONTROL_LINES) +
@@ -360,32 +362,40 @@ def settle(corner, params, temp=None, supplies=None):
     return State(power_up(corner, temp, supplies), decode(corner, [params])[0])
 
 
-def operating_points(corner, states, probes, name="op", temp=None, supplies=None, title="visoran operating points",
-                     rshunt="100meg", shared=False):
-    """Probe voltages at the operating point of each pin state (trim, zcode, test, iph).
+STEP_AT = 1e-6
+# the light moves the pairs' channels under their gates, and Vb takes about 8 us to recover to 0.01%
+STEP_READ = 10e-6
 
-    Each state's lines come from rx_ctrl, and every point starts from the power-up state.
-    The values print as PROBE_K for state K.
+
+def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, title="visoran readings",
+                rshunt="100meg", shared=False):
+    """Probe voltages of pin-state pairs, each a dark state and the lit or injected state at its code.
+
+    A lit state's operating point takes OUT or ATB to the end of its range, where Newton can fail
+    from the power-up state, so each pair is one transient from the dark operating point: the
+    light and the lines step at 1 us, and each state is averaged over the microsecond before
+    its end. The photodiode has no diffusion lag here. The values print as PROBE_K for state K.
     """
     nodesets = power_up(corner, temp, supplies)
-    levels = decode(corner, states)
-    held = {line: f"{{line_{line}}}" for line in CONTROL_LINES}
-    first = {key: value for key, value in states[0].items()}
-    control = []
-    for index, (state, lines) in enumerate(zip(states, levels)):
-        values = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
-        values.update(state)
-        control += [f"alterparam line_{line}={lines[line]}" for line in CONTROL_LINES]
-        control += [f"alterparam {key}={value}" for key, value in values.items()]
-        control += ["reset", "op"]
-        for probe in probes:
-            label = f"{probe.split('.')[-1]}_{index}"
-            control += [f"let {label} = v({probe})", f'echo "{label} = $&{label}"']
-    head = ".param " + " ".join(f"line_{line}={levels[0][line]}" for line in CONTROL_LINES)
-    body = nodesets + "\n" + head + "\n" + receiver(first, "\n".join(control), rshunt=rshunt, held=held)
-    text = deck(corner, body, temp=temp, supplies=supplies, title=title)
-    wanted = [f"{probe.split('.')[-1]}_{index}" for index in range(len(states)) for probe in probes]
-    return (shared_run if shared else run)(corner, name, text, wanted)
+    values = {}
+    for number, (dark, lit) in enumerate(pairs):
+        before, after = decode(corner, [dark, lit])
+        params = dict(dark, iph_after=lit.get("iph", 0.0))
+        stop = STEP_AT + STEP_READ + 1e-6
+        control = [f"tran 10n {stop:.9g} 0 10n"]
+        labels = []
+        for index, (start, end) in ((2 * number, (STEP_AT - 0.5e-6, STEP_AT)),
+                                    (2 * number + 1, (stop - 1e-6, stop))):
+            for probe in probes:
+                label = f"{probe.split('.')[-1]}_{index}"
+                labels.append(label)
+                control += [f"meas tran {label} avg v({probe}) from={start:.9g} to={end:.9g}",
+                            f'echo "{label} = $&{label}"']
+        body = nodesets + "\n" + receiver(params, "\n".join(control), diffusion=0, rshunt=rshunt,
+                                           stepped=(before, after, STEP_AT))
+        text = deck(corner, body, temp=temp, supplies=supplies, title=title)
+        values.update((shared_run if shared else run)(corner, f"{name}_{number}", text, labels))
+    return values
 
 
 def echo(*names):
