@@ -462,3 +462,51 @@ Fix
    3.01 V at the fast corner, while the slow corner moved 26 mV (zero_step). The first cut, before
    Vx rose to 1.40 V, the first OTRA got its dummy and the tuning loop was recompensated, moved
    55.6 mV at tt. Which of these changes takes the settling at code 7 is not found yet.
+
+Stage-2 gain at the fast corner and -40 C
+-----------------------------------------
+
+Symptom
+   zt_trimmed reads 105.05 kohm at the fast corner and -40 C after a trim to code 21, and every
+   other corner and temperature lies within 98.8 to 102.2 kohm (trim bench).
+Cause
+   The first stage scales with the code as the taps do (VO1 swings 0.892 V at code 16 and 0.950 V
+   at code 21 for 10 uA), but OUT swings 0.945 and 1.051 V, so the second stage's gain is 1.059 and
+   1.106. OUT ends 100 mV below VO1 at code 21, which is the second OTRA's differencing error at
+   the full-scale common-mode current (operating points of the trim bench's states, fast, -40 C).
+Fix
+   Not fixed. It belongs to the differencing mirrors of the OTRA (otra_differencing).
+
+Differencing mismatch of the OTRA
+---------------------------------
+
+Symptom
+   Over 10 mismatch samples at tt, the code-16 transimpedance reads 87.3 to 138.0 kohm (testmode
+   bench, 16.2 kohm sigma), the dark OUT sits at 1.24 to 1.65 V, the injected reading at code 24
+   ends at 0.008 to 0.02 V in four samples, and the trim procedure refuses two samples, whose series
+   term lies at +15% and +69% of the scaled transimpedance (trim bench, 27 C).
+Cause
+   Each OTRA input passes the pairs' whole device current, up to about 220 uA at full scale, through
+   a supply device and its copy. These match to about 0.4% sigma (0.58 mV of threshold on 60 um2,
+   and 0.34% on each 20 um2 degeneration resistor), and that error times the common-mode current is
+   several percent of the 10 uA signal in each OTRA. The plan's budget takes 0.05% sigma. A
+   mismatched sample's operating points were read device by device (OTRA2, sample 10): the two
+   common-gate devices differ by 2 mV in gate voltage, as their areas give, so the input levels are
+   not the cause.
+Fix
+   Not fixed. The OTRA's copies need far more area, or a differencing scheme whose error does not
+   scale with the common-mode current, or a larger Va - Vb.
+
+Zero position read through the loop's peaking
+---------------------------------------------
+
+Symptom
+   zero_position reads -29.2% at the slow corner and code 1 (fz 844.8 kHz against 1193.1 kHz).
+Cause
+   OUT over VO1 reaches 1.414 at 844.8 kHz, but its phase there is 32.8 degrees, not 45, and its
+   magnitude at 3 MHz is 3.51 where a lone zero at 1.19 MHz gives 2.71. The PD loop's peaking lifts
+   the magnitude. The phase at 100 kHz (5.3 degrees) puts the zero itself near 1.07 MHz, about
+   -10%, which the cmim at wcs (+10%) explains (zero bench, slow, code 1, with the phase and
+   magnitude printed at more points by hand).
+Fix
+   Not fixed. The row waits for the PD loop's margin (pm_pd).
