@@ -489,7 +489,10 @@ Cause
    Each OTRA input passes the pairs' whole device current, up to about 220 uA at full scale, through
    a supply device and its copy. These match to about 0.4% sigma (0.58 mV of threshold on 60 um2,
    and 0.34% on each 20 um2 degeneration resistor), and that error times the common-mode current is
-   several percent of the 10 uA signal in each OTRA. The plan's budget takes 0.05% sigma. A
+   several percent of the 10 uA signal in each OTRA. The plan's budget takes 0.05% sigma. The trim
+   removes the error at 27 C, but not its change with temperature: trimmed samples read 98.3 to
+   115.5 kohm at -40 C and 95.5 to 104.6 kohm at 125 C (trim bench, 8 of 10 samples at tt, the two
+   others refused at 27 C). A
    mismatched sample's operating points were read device by device (OTRA2, sample 10): the two
    common-gate devices differ by 2 mV in gate voltage, as their areas give, so the input levels are
    not the cause.
