@@ -115,14 +115,17 @@ Findings of the first review
      - Pair mismatch needs about 400 um2 a device.
      - serious
      - 10 um by 40 um devices, their capacitance counted.
-     - The mismatch record of the trim (make mismatch_trim) is set up outside CI and not run yet
-       (listed).
+     - Row zt_trimmed_mismatch, 10 samples at tt trimmed at 27 C and read at -40, 27 and 125 C
+       (trim bench): 95.5 to 115.5 kohm in 8 samples, and the trim procedure refuses the other two
+       (listed). The pairs are not the cause: the OTRA's differencing copies match to about 0.4%
+       sigma against the 0.05% of the budget.
    * - R15
      - Sign-off cost.
      - note
      - Short benches stay short.
-     - CI prints the time of the sign-off run and of each bench. The mismatch record of the trim left
-       CI, because with it the sign-off took well over an hour on 8 cores.
+     - CI prints the time of the sign-off run and of each bench. The command benches share one
+       power-up transient per corner, temperature and supply, and read their points as operating
+       points or short transients from one, so the mismatch samples of the trim run in CI.
 
 Cases of the second reading
 ---------------------------
@@ -157,8 +160,10 @@ Cases of the second reading
    * - S3
      - Mismatch drift takes the trimmed transimpedance past 4%, and no row simulates it.
      - serious
-     - A mismatch record of the trim, outside CI.
-     - Not run yet (listed). The ovd bench prints ga/G at every corner (2.00 at slow and 125 C).
+     - Row zt_trimmed_mismatch: mismatch samples trimmed at 27 C by the trim procedure and read
+       at -40, 27 and 125 C, in CI.
+     - Trim bench, 10 samples at tt: 95.5 to 115.5 kohm in 8 samples, 2 refused by the trim
+       procedure (listed). The ovd bench prints ga/G at every corner (2.00 at slow and 125 C).
    * - S4
      - A follower of 2.95 V built from the pMOS-input OTA fails at the low supply.
      - moderate
