@@ -110,11 +110,14 @@ def main():
     texts, nodes = instrumented(corner)
     params = sim.pin_state(corner)
     injections = ".param " + " ".join(f"vinj_{loop}=0 iinj_{loop}=0" for loop in BREAKS) + "\n"
-    state = sim.settle(corner, params)
-    body = injections + state.nodesets + "\n" + sim.receiver(params, control(nodes, texts), held=state.lines)
-    text = sim.deck(corner, body, title="visoran loop gain", parents=texts, channel=True)
     wanted = [f"phase_{loop}_deg" for loop in BREAKS] + [f"fu_{loop}_mhz" for loop in BREAKS]
-    figures = sim.run(corner, "loop", text, wanted)
+
+    def attempt(state):
+        body = injections + state.nodesets + "\n" + sim.receiver(params, control(nodes, texts), held=state.lines)
+        text = sim.deck(corner, body, title="visoran loop gain", parents=texts, channel=True)
+        return sim.run(corner, "loop", text, wanted)
+
+    figures = sim.settled(corner, params, attempt)
     for loop in BREAKS:
         print(f"pm_{loop}_deg = {phase_margin(figures[f'phase_{loop}_deg']):.3f}")
         print(f"fu_{loop}_mhz = {figures[f'fu_{loop}_mhz']:.4f}")

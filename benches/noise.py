@@ -69,10 +69,13 @@ def rms(frequencies, densities, low=F_LOW, high=F_HIGH):
 def main():
     corner = sim.Corner()
     params = sim.pin_state(corner)
-    state = sim.settle(corner, params)
-    body = state.nodesets + "\n" + sim.receiver(params, CONTROL + sim.echo("points"), diffusion=0, acmag=1,
-                                                held=state.lines)
-    sim.run(corner, "noise", sim.deck(corner, body, title="visoran noise"), ("points",))
+
+    def attempt(state):
+        body = state.nodesets + "\n" + sim.receiver(params, CONTROL + sim.echo("points"), diffusion=0, acmag=1,
+                                                    held=state.lines)
+        return sim.run(corner, "noise", sim.deck(corner, body, title="visoran noise"), ("points",))
+
+    sim.settled(corner, params, attempt)
     frequencies, densities = read_density(corner.folder / "noise" / RECORD)
     print(f"in_density_1mhz_pa = {1e12 * densities[min(range(len(frequencies)), key=lambda i: abs(frequencies[i] - 1e6))]:.4f}")
     print(f"in_rms_na = {1e9 * rms(frequencies, densities):.4f}")

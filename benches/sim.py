@@ -288,18 +288,19 @@ CONTROLLED = re.compile(r"^(atb|xb\.xdut\.(xls_\w+\..*|c_\w+|t[0-4]b?|zonb?|z[0-
                         r"|xinj\.[st]|xtune\.xref\..*|xpd\.xzero\..*))$")
 
 
-def power_up(corner, temp=None, supplies=None):
+def power_up(corner, temp=None, supplies=None, nominal=True):
     """.nodeset lines of the macro powered up dark at code 16, nominal devices.
 
     The whole macro has no operating point that Newton finds from zero, so every operating
     point starts from the state that a 20 us power-up transient reaches. The transient is
     shared by every run at the same corner, temperature and supplies, samples included.
+    nominal=False powers up the run's own devices, mismatch included.
     """
     params = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
     control = "\n".join(["tran 10n 20u 19.95u 10n", "set wr_singlescale", "set wr_vecnames",
                           "wrdata settle.txt all"])
     text = deck(corner, receiver(params, control), temp=temp, supplies=supplies, title="visoran power-up",
-                nominal=True)
+                nominal=nominal)
     folder = shared_folder(corner, "settle", text)
     rows = [line.split() for line in (folder / "settle.txt").read_text().splitlines() if line.strip()]
     if len(rows) < 2:
@@ -357,9 +358,26 @@ def decode(corner, states):
                         figures[f"vddd_{index}"]) for index in range(len(states))]
 
 
-def settle(corner, params, temp=None, supplies=None):
-    """The powered-up state and the control lines of one pin state."""
-    return State(power_up(corner, temp, supplies), decode(corner, [params])[0])
+def seeded(corner, attempt, temp=None, supplies=None):
+    """attempt(nodesets) from the nominal power-up, and once more from the run's own.
+
+    A mismatch sample's operating point can lie out of reach of the nominal state (one of 20
+    test-mode samples at the slow corner), so a failed attempt is repeated from a power-up of
+    the sample itself. A run without mismatch has no other state to try.
+    """
+    try:
+        return attempt(power_up(corner, temp, supplies))
+    except SimError as error:
+        if header(corner, temp, supplies) == header(corner, temp, supplies, nominal=True):
+            raise
+        print(f"note: {error}; repeated from the run's own power-up", file=sys.stderr)
+        return attempt(power_up(corner, temp, supplies, nominal=False))
+
+
+def settled(corner, params, attempt, temp=None, supplies=None):
+    """attempt(State) for one pin state: its control lines, and a power-up that reaches its point."""
+    lines = decode(corner, [params])[0]
+    return seeded(corner, lambda nodesets: attempt(State(nodesets, lines)), temp, supplies)
 
 
 STEP_AT = 1e-6
@@ -376,7 +394,6 @@ def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, t
     light and the lines step at 1 us, and each state is averaged over the microsecond before
     its end. The photodiode has no diffusion lag here. The values print as PROBE_K for state K.
     """
-    nodesets = power_up(corner, temp, supplies)
     values = {}
     for number, (dark, lit) in enumerate(pairs):
         before, after = decode(corner, [dark, lit])
@@ -391,10 +408,14 @@ def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, t
                 labels.append(label)
                 control += [f"meas tran {label} avg v({probe}) from={start:.9g} to={end:.9g}",
                             f'echo "{label} = $&{label}"']
-        body = nodesets + "\n" + receiver(params, "\n".join(control), diffusion=0, rshunt=rshunt,
-                                           stepped=(before, after, STEP_AT))
-        text = deck(corner, body, temp=temp, supplies=supplies, title=title)
-        values.update((shared_run if shared else run)(corner, f"{name}_{number}", text, labels))
+        def attempt(nodesets, number=number, params=params, control=control, before=before, after=after,
+                    labels=labels):
+            body = nodesets + "\n" + receiver(params, "\n".join(control), diffusion=0, rshunt=rshunt,
+                                               stepped=(before, after, STEP_AT))
+            text = deck(corner, body, temp=temp, supplies=supplies, title=title)
+            return (shared_run if shared else run)(corner, f"{name}_{number}", text, labels)
+
+        values.update(seeded(corner, attempt, temp, supplies))
     return values
 
 
@@ -432,10 +453,13 @@ def small_signal(name, control, names, extra="", channel=False):
     """Print the figures of a small-signal analysis about the powered-up operating point."""
     corner = Corner()
     params = pin_state(corner)
-    state = settle(corner, params)
-    body = state.nodesets + "\n" + extra + receiver(params, control + echo(*names), diffusion=0, acmag=1,
-                                                    held=state.lines)
-    figures = run(corner, name, deck(corner, body, title=f"visoran {name}", channel=channel), names)
+
+    def attempt(state):
+        body = state.nodesets + "\n" + extra + receiver(params, control + echo(*names), diffusion=0, acmag=1,
+                                                        held=state.lines)
+        return run(corner, name, deck(corner, body, title=f"visoran {name}", channel=channel), names)
+
+    figures = settled(corner, params, attempt)
     for key in names:
         print(f"{key} = {figures[key]:.4f}")
 

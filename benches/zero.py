@@ -27,10 +27,13 @@ def main():
         raise sim.SimError(f"zero code {code} is not one of 1 to 7")
     trimmed = trim.solve(readings(corner))
     params = {"trim": trimmed.code, "zcode": code}
-    state = sim.settle(corner, params)
-    body = state.nodesets + "\n" + sim.receiver(params, zero_control(), acmag=1, held=state.lines)
-    text = sim.deck(corner, body, title=f"visoran zero at code {code}")
-    figures = sim.run(corner, "zero", text, ("fz_hz", "gain_lf"))
+
+    def attempt(state):
+        body = state.nodesets + "\n" + sim.receiver(params, zero_control(), acmag=1, held=state.lines)
+        text = sim.deck(corner, body, title=f"visoran zero at code {code}")
+        return sim.run(corner, "zero", text, ("fz_hz", "gain_lf"))
+
+    figures = sim.settled(corner, params, attempt)
     fz = figures["fz_hz"]
     nominal = 1.0 / (2 * math.pi * UNIT_F * (1 + code) * R_NOMINAL)
     print(f"trim_code = {trimmed.code}")

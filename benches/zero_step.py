@@ -24,12 +24,15 @@ def worst_step(rise, fall):
 
 def main():
     corner = sim.Corner()
-    nodesets = sim.power_up(corner)
     before, after = sim.decode(corner, STATES)
     control = "\n".join([f"tran 10n {CHANGE + 4e-6:.9g} 0 10n", step_control()])
-    body = nodesets + "\n" + sim.receiver(STATES[0], control, stepped=(before, after, CHANGE))
-    figures = sim.run(corner, "zero_step", sim.deck(corner, body, title="visoran zero step"),
-                      ("rise_mv", "fall_mv"))
+
+    def attempt(nodesets):
+        body = nodesets + "\n" + sim.receiver(STATES[0], control, stepped=(before, after, CHANGE))
+        return sim.run(corner, "zero_step", sim.deck(corner, body, title="visoran zero step"),
+                       ("rise_mv", "fall_mv"))
+
+    figures = sim.seeded(corner, attempt)
     figures["step_mv"] = worst_step(figures["rise_mv"], figures["fall_mv"])
     for key, value in figures.items():
         print(f"{key} = {value:.3f}")

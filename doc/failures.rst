@@ -461,7 +461,8 @@ Fix
    dark: OUT averaged 1.508 V against 1.400 V at tt, with peaks of 2.25 and 0.88 V, and swung up to
    3.01 V at the fast corner, while the slow corner moved 26 mV (zero_step). The first cut, before
    Vx rose to 1.40 V, the first OTRA got its dummy and the tuning loop was recompensated, moved
-   55.6 mV at tt. Which of these changes takes the settling at code 7 is not found yet.
+   55.6 mV at tt. The shared Va and Vb lines carry the oscillation (zero-code change kicking the
+   second OTRA, below).
 
 Stage-2 gain at the fast corner and -40 C
 -----------------------------------------
@@ -513,3 +514,114 @@ Cause
    magnitude printed at more points by hand).
 Fix
    Not fixed. The row waits for the PD loop's margin (pm_pd).
+
+Dark loop margins lost to the pairs' channels
+---------------------------------------------
+
+Symptom
+   The TIA and PD loops have 12 to 21 degrees in the dark and 62 to 70 degrees at 10 uA (loop bench,
+   eight-segment pairs).
+Cause
+   In a path block testbench (ideal Va and Vb, tt, 125 C, dark, code 0) the same loops read 20.5
+   and 21.4 degrees with eight-segment pairs and 51.1 and 53.0 degrees with lumped ones. A pair
+   driven from VO1 with both far ends at Vx lags by 40 degrees at 8 MHz at tt and 125 C, 68 at the
+   slow corner and 125 C, 52 at the fast corner and -40 C and 17 at tt and -40 C, because the
+   difference of the two devices' distributed channel currents is multiplied by ga/G. The OTRA adds
+   about 20 to 25 degrees at 3 MHz. Doubling the output pull-up gained 0.2 to 1.4 degrees, and 60 uA
+   of standing supply current gained 9 degrees at 25.6 nA of noise.
+Fix
+   Tried on a separate cut and not taken (the last entry gives why): 0.43 pF of Miller capacitance
+   with a 44 kohm nulling resistor, whose zero near 8 MHz cancels the OTRA's own excess phase, put
+   the crossover at 2.5 to 5.4 MHz. That cut read 56.2 to 87.0 degrees on every loop in the runs made
+   (loop bench: tt -40 C dark code 7, tt 125 C dark code 7, slow -40 C dark code 7, slow 125 C dark
+   code 0, fast 125 C dark code 7). More resistance (60 kohm with 0.34 pF) left the loop gain flat
+   at about G Rz where the pairs' phase falls, with 4 dB of gain margin. A slower regulation loop
+   (0.6 pF on the supply gates) gave 0.4 to 0.5 dB of gain margin at 10 uA, code 7, fast, -40 C, and
+   a faster one (0.15 or 0.04 pF) 1.8 and 3.0 dB.
+
+Differencing mirror out of saturation
+-------------------------------------
+
+Symptom
+   OUT sits 33.5 mV below VO1 at 10 uA at tt and -40 C.
+Cause
+   The mirror and its cascodes have 0.21 V of drain against the 0.28 V that they need at 119 uA.
+Fix
+   Tried on the same cut: at w=80u and l=1u they stay saturated, and OUT sat 2.2 mV below VO1 at
+   10 uA (func, tt) and 2.9 mV below at the slow corner and -40 C (ovd). The wider mirror cost the
+   lit loops at the fast corner, -40 C and code 7 their gain margin (0.9 dB), and 0.6 pF on the
+   mirror diode brought it back to 4.2 dB.
+
+Zero-code change kicking the second OTRA
+----------------------------------------
+
+Symptom
+   A change from code 0 to 7 put 91 mV (fast, -40 C) and 51 mV (tt, 125 C) spikes on OUT in the path
+   block testbench. With the recompensated OTRA, OUT in the whole macro grew into a rail-to-rail
+   oscillation near 14 MHz (1492.5 mV at tt, zero_step) while Va and Vb moved by 25 mV.
+Cause
+   The series switches' gate charge lands on p alone. In the macro, every pair's channel couples into
+   the shared Va and Vb lines through its gate capacitance, and those lines carry OUT into the input
+   pair's channel and on to p, a path that a testbench with ideal Va and Vb lacks. A capacitive dummy
+   of the array on n, its off units held at VO1, made the step worse (45 mV) and cut the PD loop's gain
+   margin at the fast corner and 125 C from 7.4 to 5.4 dB.
+Fix
+   Tried on the same cut: nMOS dummies on n gated by zon and z0 to z2, each 0.65 of its series switch
+   in width (half width gave 29 and 16 mV, full width -51 and -42 mV in the block), and each pair's
+   gates on their own 10 pF capacitors behind 20 kohm from Va and Vb, so that no two pairs share a
+   gate node at high frequency. zero_step then read 20.4 mV at tt.
+
+Offset of the tuning OTA
+------------------------
+
+Symptom
+   The replica output sits 28.5 mV above its tap in one mismatch sample at tt (testmode bench, sample
+   10), and -24.3 to +6.6 mV over 10 samples (tuning block testbench), 2.8% of the replica's 1.0 V
+   drop.
+Cause
+   The load mirror's threshold mismatch (2.86 mV sigma on 12 um2) reaches the input multiplied by the
+   ratio of its gm to the input pair's (21.3 against 4.95 uS). One sample's 6.05 mV mirror mismatch
+   times 4.3 gives the 26 mV that it showed.
+Fix
+   Tried on a separate cut and not taken: a 20u by 20u input pair with its wells at VDD, a 10u by 10u
+   load mirror on 113 kohm, 13 pF of Miller capacitance with 8.4 kohm in series, a 40 uA output
+   stage, 4.9 pF on the tap and 2 pF on the replica's p input. The residual was -0.66 to +0.76 mV over
+   10 samples and the tuning loop had 55.2 to 70.0 degrees in the runs made, except 46.9 degrees at
+   the slow corner, -40 C, 10 uA and code 7 with the first-cut OTRA, whose PD loop read -6.6 degrees
+   there. Vb took 14.37 us
+   at the slow corner and -40 C and 17.09 us at 125 C to settle (startup), because the OTA slews at
+   5 uA into 13 pF.
+
+Recompensated cells too slow to sign off
+----------------------------------------
+
+Symptom
+   With the recompensated OTRA, the local gate capacitors and the new tuning OTA together, each 20 us
+   power-up transient of the macro took 14 to 15 minutes on a loaded machine against 3 minutes for
+   the cells kept, the startup bench passed 30 minutes at the slow corner with two of its six cases
+   still to run, and the zero-step transient at the fast corner failed its first operating point.
+   The same cut read 2.4 MHz of bandwidth (ac, slow, 125 C) and 24.7 nA of noise (noise, slow,
+   125 C).
+Cause
+   Not found. In the power-up of the slow corner at 125 C the time step stays near 5 ns from 5 us
+   on, so some node keeps moving fast after the supplies are up.
+Fix
+   Not taken. A whole sign-off of that cut would run about two hours, past CI's limit, so the cells
+   above stay as they were and the cut is kept for the next round with these figures.
+
+Bandwidth against loop margin
+-----------------------------
+
+Symptom
+   With every OTRA loop at 55 degrees or more, the -3 dB bandwidth at the slow corner and 125 C was
+   3.2 MHz, and 2.4 MHz with the local gate capacitors (ac, on the recompensated cut), against
+   5 MHz. The 7.9 MHz of the cells kept comes with up to 23 dB of peaking from loops of 12 to 42
+   degrees.
+Cause
+   The pairs' channel lag sets the highest stable crossover of each loop near 3 to 5 MHz at 125 C,
+   and two such stages in cascade give about 3 MHz. The lag of the difference current grows with
+   the square of frequency, with the pair's gate area and with ga/G, and the 400 um2 of each device
+   is what the pair mismatch budget asks for.
+Fix
+   Not fixed. Smaller pairs trade the lag against mismatch, and a larger overdrive of Ma (Va nearer
+   VDD) is not available at 3.0 V.

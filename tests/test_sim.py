@@ -91,3 +91,35 @@ def test_a_failed_shared_deck_is_not_kept(tmp_path, monkeypatch):
     with pytest.raises(sim.SimError):
         sim.shared_run(corner(tmp_path), "settle", "deck text", ("x",))
     assert not any((tmp_path / "shared").glob("*/done"))
+
+
+def test_a_sample_is_repeated_from_its_own_power_up(tmp_path, monkeypatch):
+    seeds = []
+    monkeypatch.setattr(sim, "power_up", lambda corner, temp=None, supplies=None, nominal=True:
+                        "nominal" if nominal else "own")
+
+    def attempt(nodesets):
+        seeds.append(nodesets)
+        if nodesets == "nominal":
+            raise sim.SimError("an operating point failed")
+        return {"x": 2.0}
+
+    assert sim.seeded(corner(tmp_path), attempt) == {"x": 2.0}
+    assert seeds == ["nominal", "own"]
+
+
+def test_a_run_without_mismatch_is_not_repeated(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".lib /kit/cornerMOShv.lib mos_tt\n.temp 27\n")
+    plain = sim.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "h"),
+                        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_VDDD": "1.2"})
+    seeds = []
+    monkeypatch.setattr(sim, "power_up", lambda corner, temp=None, supplies=None, nominal=True: "nominal")
+
+    def attempt(nodesets):
+        seeds.append(nodesets)
+        raise sim.SimError("an operating point failed")
+
+    with pytest.raises(sim.SimError):
+        sim.seeded(plain, attempt)
+    assert seeds == ["nominal"]

@@ -86,8 +86,7 @@ make test       # the tests of the trim procedure and the bench measurements
 
 `make BENCH CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off.
 `make crossings` runs the control block and the whole macro at the corners that the specification's
-ranges allow beyond the sign-off's (benches/crossings.toml), and `make mismatch_trim` runs the
-mismatch record of the trim, which is too long for CI (benches/records.toml).
+ranges allow beyond the sign-off's (benches/crossings.toml).
 
 The trim procedure is `python3 -m model.trim READINGS`, where READINGS holds lines such as
 `dark_a = 1.4012` for the four test-mode readings (dark_a, inj_a, dark_b, inj_b at codes 8 and 24,
