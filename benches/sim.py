@@ -235,12 +235,15 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None
              ".option method=gear reltol=1e-4",
              "vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
              "vddd vddd 0 dc {vddd} pwl(0 0 1u 0 2u {vddd})",
-             "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})"]
+             "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})",
+             # the macro comes first, so that a mismatch sample draws the same devices in every deck
+             "xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) + " receiver_bench"
+             f" test={{test}} diffusion={diffusion} acmag={acmag} rshunt={rshunt}"]
     if stepped is not None:
         # a transient from the operating point keeps the supplies, and steps the light with the lines
         light = values.get("iph_after", values["iph"])
-        lines[-3:] = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}",
-                      f"vlight light 0 dc {{iph}} pwl(0 {{iph}} {stepped[2]:.9g} {{iph}} {stepped[2] + 50e-9:.9g} {light})"]
+        lines[-4:-1] = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}",
+                        f"vlight light 0 dc {{iph}} pwl(0 {{iph}} {stepped[2]:.9g} {{iph}} {stepped[2] + 50e-9:.9g} {light})"]
         before, after, time = stepped
         lines.append("xctl " + " ".join(CONTROL_LINES) + " vddd 0 stepped_lines " +
                      " ".join(f"b_{line}={before[line]} a_{line}={after[line]}" for line in CONTROL_LINES) +
@@ -252,11 +255,7 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None
         lines += [RTL_MODEL,
                   "xctl " + " ".join(CONTROL_LINES) + " vddd 0 static_controls"
                   " trim={trim} zcode={zcode} test={test} start=2u"]
-    lines += ["xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) + " receiver_bench"
-              f" test={{test}} diffusion={diffusion} acmag={acmag} rshunt={rshunt}",
-              ".control",
-              control.strip(),
-              ".endc"]
+    lines += [".control", control.strip(), ".endc"]
     return "\n".join(lines)
 
 
