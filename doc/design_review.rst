@@ -47,9 +47,11 @@ Findings of the first review
      - Off units of the zero array cannot be parked at Vx.
      - moderate
      - A disabled group has its series switch open and its plate on VO1.
-     - zero_step bench, row zero_step: OUT moves by 853.6 mV at tt, 1703.4 mV at the fast corner and
-       26.0 mV at the slow corner after a change from code 0 to 7 in the dark (limit 20 mV, listed),
-       because the stage does not settle at code 7 at tt and fast. The first cut moved 55.6 mV at tt.
+     - zero_step bench, row zero_step: OUT moves by 855 mV at tt, 1696 mV at the fast corner and
+       26.2 mV at the slow corner after a change from code 0 to 7 in the dark (limit 20 mV, listed),
+       because the stage does not settle at code 7 at tt and fast. The shared Va and Vb lines carry
+       OUT into the input pair, and per-pair gate capacitors gave 20.4 mV at tt on a recompensated
+       cut that is not landed.
    * - R5
      - A pair wired the wrong way turns a loop positive or inverts OUT.
      - moderate
@@ -68,8 +70,9 @@ Findings of the first review
      - serious
      - Test mode is specified dark, and the injector sinks the full 10 uA. The bench photodiode
        draws nothing in test mode.
-     - loop bench at test = 1 and iph = 10 uA, tt at -40 and 125 C: the PD loop has 30.3
-       degrees least at code 7 (listed).
+     - loop bench at test = 1 and iph = 10 uA over the three corners at -40 and 125 C: the first
+       OTRA's loop has 8.6 degrees least (fast, 125 C, code 7, with the injector off by ZSEL[0]),
+       listed with the other loop rows.
    * - R8
      - Untrimmed, VO1 falls below 0.15 V at the slow corner and 125 C.
      - serious
@@ -101,10 +104,12 @@ Findings of the first review
      - The zero array lifts the loop gain of the second OTRA.
      - serious
      - Input impedance near 50 ohm through each crossover, the lift counted.
-     - loop bench with eight-segment pairs, 29 of the 48 combinations run: the PD loop has 12.0
-       degrees least (tt, 125 C, dark, code 0) and the TIA loop 15.1 degrees least (slow, -40 C, dark,
-       code 7), both listed. A full-size dummy array on OTRA2's n input kept the stage from settling
-       at code 7 and was taken out (listed).
+     - loop bench with eight-segment pairs, all 48 combinations: the PD loop has -26.7 degrees least
+       (fast, 125 C, 10 uA, code 7) and the TIA loop 8.6 degrees least (fast, 125 C, test mode, code
+       7), both listed. In a path block testbench the pairs' channel lag, not the input lift, takes
+       most of the dark margin (20.5 degrees with eight-segment pairs against 51.1 lumped). A full-size
+       dummy array on OTRA2's n input kept the stage from settling at code 7 and was taken out
+       (listed).
    * - R13
      - The OTRA differencing mismatch is multiplied by ga/G.
      - serious
@@ -148,7 +153,7 @@ Cases of the second reading
        ramp.
      - tune_block with Vb forced to 3.4 V at 3.6 V: latched without the clamp, locked within 2 us of
        release with it. startup bench at tt and at the slow corner and -40 C, every supply
-       order and IREF case: 8.98 to 12.46 us, Va at least 1.21 mV above Vb after the ramp, replica
+       order and IREF case: 8.65 to 12.46 us, Va at least 1.21 mV above Vb after the ramp, replica
        within 0.7 mV of the tap in every case read.
    * - S2
      - The triode devices are RC lines, and quasi-static models hide their phase lag.
@@ -191,7 +196,10 @@ Cases of the reading after the first cut
      - serious
      - Matched input impedances within 20% up to each crossover, and a regulation loop of 55 degrees
        of its own.
-     - noise bench at slow and 125 C: 20.39 nA with the first-cut input stage (listed). Path block
-       design runs at tt: 44.7 degrees in the dark and 36.6 degrees at 10 uA on the first OTRA's
+     - noise bench at slow and 125 C: 19.90 nA with the first-cut input stage (listed). Path
+       block design runs at tt: 44.7 degrees in the dark and 36.6 degrees at 10 uA on the first OTRA's
        regulation loop (listed). A lean degenerated input stage gave 5.7 nA at tt and oscillated in
-       the dark. No sign-off bench prints the regulation loops yet.
+       the dark. A recompensated cut (0.43 pF with 44 kohm, not landed) held every OTRA loop at 56.2
+       degrees or more in the loop runs made, with the regulation loop as it was (0.34 pF on the
+       supply gates, the best of 0.04 to 0.6 pF for the lit gain margin), and read 24.7 nA. No
+       sign-off bench prints the regulation loops yet.

@@ -29,50 +29,56 @@ reference through a test mode.
 ## Results
 
 Every figure is a schematic figure: a transistor-level ngspice run of the cells in cells/ with
-junction areas and estimated wire loads, through signoff at its corners (tt: 3.3 V, 27 C; slow: ss,
-3.0 V, rppd and cmim at wcs; fast: ff, 3.6 V, bcs; each at -40 and 125 C where the row asks). The
-runs are the trim and testmode benches of a sign-off run that was stopped after them, and
-`signoff sim` runs of the other benches on the same cells (make BENCH), named in the table. No figure
-comes from an extracted layout or from the model. Rows still open are listed in signoff/pending.
+junction areas and estimated wire loads, from the whole sign-off run of this revision (`signoff run`
+in CI, 2854 s on 8 cores), at its corners (tt: 3.3 V, 27 C; slow: ss, 3.0 V, rppd and cmim at wcs;
+fast: ff, 3.6 V, bcs; each at -40 and 125 C where the row asks). No figure comes from an extracted
+layout or from the model. Rows still open are listed in signoff/pending.
 
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
 | whole receiver at tt: transimpedance | 90 to 110 kohm | 101.97 kohm | func, tt | met |
 | whole receiver: output swing | 0.8 to 1.2 V | 0.925 to 1.123 V | func, fast and slow | met |
-| DC transimpedance after trim | 96 to 104 kohm | 98.8 to 105.2 kohm | trim, fast -40 C highest | open |
-| untrimmed transimpedance (stretch) | 80 to 120 kohm | 91.9 to 112.2 kohm | trim, fast 27 C and slow -40 C | printed |
-| test-mode against bench source | within 1.5% | -0.28 to +0.42% | testmode, 23 of the 30 mismatch samples | met in those |
-| -3 dB bandwidth, zero off | 5 MHz or more | 7.92 to 16.1 MHz | ac, slow 125 C and fast -40 C | met |
-| input-referred noise, 10 kHz to 5 MHz | 8 nA rms or less | 20.39 nA rms | noise, slow 125 C | open |
+| DC transimpedance after trim | 96 to 104 kohm | 98.8 to 105.1 kohm | trim, fast -40 C highest | open |
+| untrimmed transimpedance (stretch) | 80 to 120 kohm | 91.8 to 112.3 kohm | trim, slow -40 C highest | printed |
+| test-mode against bench source | within 1.5% | -0.59 to +0.06% | testmode, 30 mismatch samples | met |
+| lead zero against nominal, codes 1 to 7 | within 15% | -29.2 to +17.3% | zero, slow code 1 lowest | open |
+| -3 dB bandwidth, zero off | 5 MHz or more | 7.92 to 16.1 MHz | ac, slow 125 C lowest | met |
+| input-referred noise, 10 kHz to 5 MHz | 8 nA rms or less | 19.90 nA rms | noise, slow 125 C | open |
 | least triode overdrive at full scale | 150 mV or more | 341.7 mV | ovd, slow -40 C, PD input pair | met |
 | VDD current, dark, code 16 | 1.5 mA or less | 1.186 mA | idd, tt | met |
-| phase margin, first OTRA | 55 degrees or more | 15.1 degrees least | loop, slow -40 C, dark, code 7 | open |
-| phase margin, second OTRA | 55 degrees or more | 12.0 degrees least | loop, tt 125 C, dark, code 0 | open |
-| phase margin, replica OTRA | 55 degrees or more | 53.8 degrees least | loop, slow -40 C, dark, code 7 | open |
-| phase margin, tuning loop | 55 degrees or more | 53.6 degrees least | loop, slow -40 C, test mode | open |
-| Vb settling from a supply ramp | 20 us or less | 8.65 to 12.46 us | startup, fast -40 C and tt 125 C | met |
-| THD at 0.5 V peak, 100 kHz (stretch) | -46 dBc or less | -26.1 dBc | thd, tt, on the earlier cells with Vx at 1.28 V | printed |
+| phase margin, first OTRA | 55 degrees or more | 8.6 degrees least | loop, fast 125 C, test mode, code 7 | open |
+| phase margin, second OTRA | 55 degrees or more | -26.7 degrees least | loop, fast 125 C, 10 uA, code 7 | open |
+| phase margin, replica OTRA | 55 degrees or more | 51.7 degrees least | loop, fast -40 C, 10 uA, code 7 | open |
+| phase margin, tuning loop | 55 degrees or more | 42.4 degrees least | loop, slow -40 C, 10 uA, code 7 | open |
+| Vb settling from a supply ramp | 20 us or less | 8.65 to 12.46 us | startup, tt 125 C highest | met |
+| THD at 0.5 V peak, 100 kHz (stretch) | -46 dBc or less | -31.7 to -27.0 dBc | thd, tt | printed |
 
 Rows of the project's own, in signoff/visoran.toml:
 
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
-| zero-code step, 0 to 7 in the dark | 20 mV or less | 26.0 to 1703.4 mV | zero_step, slow and fast | open |
+| trimmed transimpedance of 10 mismatch samples at -40, 27 and 125 C | 96 to 104 kohm | 96.8 to 104.9 kohm in 8 samples, 2 refused by the trim procedure | trim, tt | open |
+| zero-code step, 0 to 7 in the dark | 20 mV or less | 26.2 to 1696 mV | zero_step, slow and fast | open |
 | Va above Vb after the VDD ramp | 0 mV or more | 1.21 mV least | startup, slow -40 C | met |
 | IREF pin, with IREF ahead of or after VDD | 1.1 V or less | 1.055 V most | startup, slow -40 C | met |
 | IN, OUT and ATB with IREF ahead of VDD | -50 mV or more | -0.119 mV least | startup, fast -40 C | met |
-| IREF pin at 10 uA | 1.1 V or less | 0.900 to 1.051 V | ctrl_block, fast 125 C and slow -40 C | met |
+| IREF pin at 10 uA | 1.1 V or less | 0.900 to 1.051 V | ctrl_block, slow -40 C highest | met |
 | injected current against 10 uA | within 0.4% | -0.107 to -0.089% | ctrl_block, every corner at -40, 27 and 125 C | met |
-| same, 10 mismatch samples | within 0.4% | -0.179 to -0.026% | ctrl_block, tt | met |
+| same, 10 mismatch samples | within 0.4% | -0.203 to +0.008% | ctrl_block, tt | met |
 | injected current, 100 Mohm against 1 Gohm shunt | 0.2% or less | 0.086 to 0.095% | ctrl_block | met |
 | ATB tap on-resistance | 5 kohm or more | 5.60 kohm least | ctrl_block, fast -40 C | met |
 | IREF clamp leakage at 1.1 V | 1 nA or less | 0.077 nA most | ctrl_block, fast 125 C | met |
 | trim code through rx_ctrl and the shifters | 21 | 21 | ctrl_block, every run | met |
 
-The startup figures come from its complete runs at every corner at -40 and 125 C. The loop figures
-are the least of 29 of its 48 combinations (tt and slow), and the fast corner's were not run. The zero bench (lead zero against nominal, within 15% at codes 1 to 7) ran once on
-this revision, at the slow corner and code 1, and read -29.2%. The mismatch record of the trim
-(make mismatch_trim) and the crossing corners (make crossings) were not run.
+The 7.9 MHz bandwidth comes with loops of little margin: the ac bench read 23 dB of peaking at tt
+and 125 C in a run of this revision's cells. A recompensated OTRA, per-pair gate capacitors and a
+low-offset tuning OTA met every loop row in the runs made on them, at 2.4 MHz of bandwidth, and were
+not taken because their power-up transients would carry the sign-off past CI's limit
+(doc/failures.rst).
+
+The crossing corners (`make crossings`, once, on these cells) met every ctrl_block row at fast_low
+(ff, 3.0 V, bcs), ff_wcs and ss_bcs at -40, 27 and 125 C, with 10 mismatch samples of the injector at
+each, and the whole receiver swung 0.926, 1.164 and 0.907 V there (func).
 
 ## Use
 
