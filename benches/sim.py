@@ -231,20 +231,22 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None
     """
     values = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
     values.update(params)
+    if stepped is None:
+        sources = ["vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
+                   "vddd vddd 0 dc {vddd} pwl(0 0 1u 0 2u {vddd})",
+                   "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})"]
+    else:
+        # a transient from the operating point keeps the supplies, and steps the light with the lines
+        before, after, time = stepped
+        light = values.get("iph_after", values["iph"])
+        sources = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}",
+                   f"vlight light 0 dc {{iph}} pwl(0 {{iph}} {time:.9g} {{iph}} {time + 50e-9:.9g} {light})"]
     lines = [".param " + " ".join(f"{key}={value}" for key, value in values.items()),
-             ".option method=gear reltol=1e-4",
-             "vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
-             "vddd vddd 0 dc {vddd} pwl(0 0 1u 0 2u {vddd})",
-             "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})",
+             ".option method=gear reltol=1e-4"] + sources + [
              # the macro comes first, so that a mismatch sample draws the same devices in every deck
              "xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) + " receiver_bench"
              f" test={{test}} diffusion={diffusion} acmag={acmag} rshunt={rshunt}"]
     if stepped is not None:
-        # a transient from the operating point keeps the supplies, and steps the light with the lines
-        light = values.get("iph_after", values["iph"])
-        lines[-4:-1] = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}",
-                        f"vlight light 0 dc {{iph}} pwl(0 {{iph}} {stepped[2]:.9g} {{iph}} {stepped[2] + 50e-9:.9g} {light})"]
-        before, after, time = stepped
         lines.append("xctl " + " ".join(CONTROL_LINES) + " vddd 0 stepped_lines " +
                      " ".join(f"b_{line}={before[line]} a_{line}={after[line]}" for line in CONTROL_LINES) +
                      f" at={time:.9g}")
