@@ -1,5 +1,7 @@
 """Start-up of the tuning loop from a 2 us VDD ramp, with either supply first, VDDD held off, and IREF at any time."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 from benches import sim
 
 # a run that ends with the replica off its tap has not settled, whatever Vb does
@@ -17,6 +19,10 @@ CASES = {
 }
 SETTLING = ("vdd_first", "vddd_first", "iref_first", "iref_first_vddd_last", "iref_late")
 IREF_CASES = ("iref_first", "iref_first_vddd_last", "iref_late")
+
+# each case is a deck of its own in its own folder, a few at a time, because the six
+# power-up transients are the longest runs of the sign-off
+WORKERS = 3
 FIGURES = ("vb_end", "lock_mv", "gap_mv", "settle_us", "hold_tap_v", "hold_inj_v", "hold_atb_na",
            "pin_off_v", "pin_max_v", "vgn_max_v", "low_mv")
 
@@ -77,10 +83,13 @@ def worst(*times):
 
 def main():
     corner = sim.Corner()
-    figures = {}
-    for name, case in CASES.items():
-        text = sim.deck(corner, body(case), title=f"visoran startup, {name.replace('_', ' ')}")
-        figures[name] = sim.run(corner, name, text, FIGURES)
+
+    def simulate(name):
+        text = sim.deck(corner, body(CASES[name]), title=f"visoran startup, {name.replace('_', ' ')}")
+        return sim.run(corner, name, text, FIGURES)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        figures = dict(zip(CASES, pool.map(simulate, CASES)))
     settles = {name: settle_time(figures[name]["settle_us"], CASES[name]["start"], figures[name]["lock_mv"])
                for name in CASES}
     print(f"vb_v = {figures['vdd_first']['vb_end']:.4f}")
