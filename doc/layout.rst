@@ -4,7 +4,7 @@ Layout rule checks
 Every drawn cell is judged by the kit's KLayout DRC deck. Two of the kit's rules, latch-up spacing and
 wide-metal spacing, are also measured by layout/rules.py on the flattened top cell of each GDS file.
 The script uses klayout.db only and never calls the deck, but its derived layers and values are those of
-the deck (libs.tech/klayout/tech/drc/ihp-sg13g2.drc with the tables 7.2, 5.16, 5.17 and 5.25).
+the kit's KLayout DRC deck, tables 7.2, 5.16, 5.17 and 5.25.
 
 Rules measured
 --------------

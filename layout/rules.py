@@ -7,11 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-# layer numbers from libs.tech/klayout/tech/sg13g2.lyp. the derived layers follow the common
-# derivations of libs.tech/klayout/tech/drc/ihp-sg13g2.drc (pwell, nactiv, pactiv, ptap, nact_fet),
-# and the rules follow its tables 7.2 (rule_decks/feol/7_2_latchup.drc, LU.b), 5.16
-# (rule_decks/beol/5_16_metal1.drc, M1.e and M1.f), 5.17 (5_17_metaln.drc, Mn.e and Mn.f)
-# and 5.25 (5_25_topmetal2.drc, TM2.bR)
+# layer numbers of the kit's layer properties; the derived layers (pwell, nactiv, pactiv, ptap,
+# nact_fet) and the rules follow the kit's KLayout DRC deck, tables 7.2 (LU.b), 5.16 (M1.e, M1.f),
+# 5.17 (Mn.e, Mn.f) and 5.25 (TM2.bR)
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
