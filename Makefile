@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BENCHES := trim zero testmode ac noise loop ovd idd func startup thd zero_step ctrl_block
 
-.PHONY: all rtl macro test signoff crossings pending $(BENCHES)
+.PHONY: all rtl macro test signoff crossings pending layout $(BENCHES)
 
 all: rtl
 
@@ -36,3 +36,11 @@ crossings: rtl
 
 pending:
 	@cat signoff/pending
+
+# drawn cells of the pd stage, build/layout/CELL.gds
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pd_stage.tcl </dev/null
