@@ -1,7 +1,7 @@
 # shared helpers, all coordinates in um
 
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box values $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -47,7 +47,7 @@ proc wire {layer width args} {
 
 # port label on a metal rectangle, numbered in the schematic's order
 proc pin {name index layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box values $x1 $y1 $x2 $y2
     label $name c $layer
     select clear
     select area label
@@ -58,7 +58,7 @@ proc pin {name index layer x1 y1 x2 y2} {
 # the kit's generators draw at the origin, so every device gets its own
 # cell and is placed as an instance
 proc place {device x y} {
-    box ${x}um ${y}um ${x}um ${y}um
+    box values $x $y $x $y
     getcell $device child 0 0
     select clear
 }
@@ -77,12 +77,12 @@ proc device_cell {name} {
     return $parent
 }
 
-# thick-oxide nmos from the kit's generator, origin at its centre
-proc hv_nmos {name x y params} {
+# mosfet from the kit's generator (sg13_hv_nmos, sg13_hv_pmos), origin at its centre
+proc mos {device name x y params} {
     set parent [device_cell $name]
-    set defaults [dict merge [sg13g2::sg13_hv_nmos_defaults] \
+    set defaults [dict merge [sg13g2::${device}_defaults] \
         {guard 0 doports 0 viasrc 0 viadrn 0 viagate 0}]
-    sg13g2::sg13_hv_nmos_draw [dict merge $defaults $params]
+    sg13g2::${device}_draw [dict merge $defaults $params]
     open_cell $parent
     place $name $x $y
 }
@@ -100,7 +100,7 @@ proc cmim {name x y side} {
 
 # substrate tie ring with its metal1, contact centres width by height
 proc tie_ring {x y width height} {
-    box ${x}um ${y}um ${x}um ${y}um
+    box values $x $y $x $y
     set params [dict merge $sg13g2::ruleset {
         plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1
     }]
@@ -123,9 +123,11 @@ proc mos_pair {} {
 
     # cross-quad, each row ya|A|x|B|yb or yb|B|x|A|ya with x shared
     set row 5.0
-    hv_nmos mos_pair_upper 0 $row {w 5 l 40 nf 2 topc 1 botc 0}
-    hv_nmos mos_pair_lower 0 -$row {w 5 l 40 nf 2 topc 0 botc 1}
-    set column 40.38
+    mos sg13_hv_nmos mos_pair_upper 0 $row {w 5 l 40 nf 2 topc 1 botc 0}
+    mos sg13_hv_nmos mos_pair_lower 0 -$row {w 5 l 40 nf 2 topc 0 botc 1}
+
+    # outer pads sit on the end contacts, just clear of the gate poly
+    set outer 40.45
     set contact_end [expr {$row - 2.525}]
     set gate_bar [expr {$row + 2.625}]
 
@@ -135,14 +137,14 @@ proc mos_pair {} {
 
     # ya on metal3, upper left to lower right
     set landing [expr {$contact_end + 0.25}]
-    stack -$column $landing 1 3
-    stack $column -$landing 1 3
-    wire m3 0.5 -$column $landing -$column 1.2 $column 1.2 $column -$landing
+    stack -$outer $landing 1 3
+    stack $outer -$landing 1 3
+    wire m3 0.5 -$outer $landing -$outer 1.2 $outer 1.2 $outer -$landing
 
     # yb on metal2, upper right to lower left
-    stack $column $landing 1 2
-    stack -$column -$landing 1 2
-    wire m2 0.5 $column $landing $column -1.2 -$column -1.2 -$column -$landing
+    stack $outer $landing 1 2
+    stack -$outer -$landing 1 2
+    wire m2 0.5 $outer $landing $outer -1.2 -$outer -1.2 -$outer -$landing
 
     # gate pads over the poly contact bars
     foreach {x y} [list -20 $gate_bar 20 $gate_bar -20 -$gate_bar 20 -$gate_bar] {
@@ -250,8 +252,8 @@ proc zero_cap {} {
         g0 $drop_g0 $feed 0.5 -0.275 0.375]
     foreach {group x y width low gate} $groups {
         set series_y [expr {$series_edge - $low}]
-        hv_nmos zero_cap_series_$group [expr {$x - 0.69}] $series_y [list w $width l 1 nf 1 topc 1 botc 0]
-        hv_nmos zero_cap_hold_$group [expr {$x - 0.44}] $hold_y {w 1 l 0.5 nf 1 topc 0 botc 1}
+        mos sg13_hv_nmos zero_cap_series_$group [expr {$x - 0.69}] $series_y [list w $width l 1 nf 1 topc 1 botc 0]
+        mos sg13_hv_nmos zero_cap_hold_$group [expr {$x - 0.44}] $hold_y {w 1 l 0.5 nf 1 topc 0 botc 1}
         via 2 $x $y
         wire m2 0.5 $x $y $x [expr {$hold_edge - 0.5}]
         via 1 $x [expr {$series_edge + 0.05}]
