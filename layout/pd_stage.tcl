@@ -11,10 +11,6 @@ proc via {level x y} {
         set cut 0.62
         set lower 0.9
         set upper 1.64
-    } elseif {$level == 6} {
-        set cut 1.9
-        set lower 2.9
-        set upper 2.9
     } else {
         set cut 0.26
         set lower 0.5
