@@ -2,9 +2,13 @@ CONFIG := signoff/visoran.toml
 CORNER ?= tt
 PYTHON ?= python3
 IVERILOG ?= iverilog
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+LAYOUTS := otra
 BENCHES := trim zero testmode ac noise loop ovd idd func startup thd zero_step ctrl_block
 
-.PHONY: all rtl macro test signoff crossings pending $(BENCHES)
+.PHONY: all rtl macro test signoff crossings pending layout $(BENCHES)
 
 all: rtl
 
@@ -22,6 +26,14 @@ $(BENCHES): rtl
 # the whole macro at tt: transimpedance and swing
 macro: rtl
 	signoff sim $(CONFIG) func --corner tt
+
+# drawn cells, rebuilt from their scripts
+layout:
+	mkdir -p build/layout
+	for cell in $(LAYOUTS); do \
+		$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$cell.tcl > build/layout/$$cell.log 2>&1 && \
+		$(PYTHON_EXE) layout/extblock.py build/layout/$$cell.gds || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
