@@ -174,7 +174,7 @@ proc mos_wire {row name source drain gate {mirror 0}} {
         via 2 $x [ty $row $net]
         reach $row $net $x
     }
-    set xg [expr {$nf % 2 ? $x0 : $x0 + $pitch / 2.0}]
+    set xg [expr {$nf % 2 ? $x0 : $x0 + ($mirror ? -1 : 1) * $pitch / 2.0}]
     set yg [expr {$y0 + $w / 2.0 + 0.22}]
     # the generator leaves each gate via on its own metal2, so the gates are joined
     # by a bar over the top of the ring, and under 1 um their pads are grown to area
@@ -334,7 +334,7 @@ mos mo nmos 1
 res rd 2 {1 2}
 res rm 2 {1 2}
 
-res rz 1
+res rz 2 {1 2}
 res rx 7 {1 2 3 4 5 6 7}
 res rb 2 {1 2}
 
@@ -342,14 +342,14 @@ res rb 2 {1 2}
 
 set rows {
     bias {mpap mpb mpr mpu mpn mpan}
+    degeneration {rsp rcp rcn rsn}
     supply {mfp1 mkp1 mkp2 mfp2 mfn2 mkn2 mkn1 mfn1}
     cascode {mfcp mkcp mkcn mfcn}
-    degeneration {rsp rcp rcn rsn}
     gate {mcp mnr mcn}
     sink {msp mnb msn}
-    mirror {mdc md1 mm1 mm2 md2 mmc mo}
+    mirror {mdc md1 mm1 mm2 md2 mmc mo 1.5 rz1 rz2}
     emitter {rd1 rm1 rm2 rd2}
-    ladder {rz 1.5 rx1 rx2 rx3 rx4 rx5 rx6 rx7 1.5 rb1 rb2}
+    ladder {rx1 rx2 rx3 rx4 rx5 rx6 rx7 1.5 rb1 rb2}
 }
 set gap 3.0
 set y 0
@@ -394,17 +394,19 @@ tracks cascode 0.9 {vdd nb {fp fn} {kp kn} {p n} {z d4}}
 tracks degeneration 0.9 {vdd vss {sp sn} {cp cn}}
 tracks gate 0.9 {vss g1 {p n} {ap an} r}
 tracks sink 0.8 {vss nb {p n}}
-tracks mirror 0.8 {vss bc d4 h4 h5 e4 e5 z out}
+tracks mirror 0.75 {vss bc d4 h4 h5 e4 e5 z out m}
 tracks emitter 0.52 {vss e4 e5 e4m e5m}
-tracks ladder 0.9 {m r bc nb z vss}
+tracks ladder 0.9 {r bc nb vss}
 
 # columns, p side on the left and n side on the right
 
 set k 0
-foreach {left right} {ap an sp sn cp cn fp fn kp kn p n vdd vdd vss vss g1 nb out bc z d4 r e4 m e5} {
+foreach {left right} {z d4 p n ap an vss vss out bc g1 g1 nb nb vdd vdd sp sn cp cn fp fn kp kn r r e4 e5 m -} {
     set x [expr {$widest + 2.0 + 0.8 * $k}]
     column $left [expr {-$x}]
-    column $right $x
+    if {$right ne "-"} {
+        column $right $x
+    }
     incr k
 }
 
@@ -463,6 +465,10 @@ foreach part {1 2} {
 mos_wire mirror mmc h5 z bc
 mos_wire mirror mo vss out z
 ties mirror {mdc md1 mm1 mm2 md2 mmc mo} vss
+res_wire mirror rz1 m ""
+link rz1 rz2 bottom
+res_wire mirror rz2 z ""
+ties mirror {rz1 rz2} vss
 
 res_wire emitter rd1 e4 e4m
 res_wire emitter rd2 vss e4m
@@ -470,7 +476,6 @@ res_wire emitter rm1 e5 e5m
 res_wire emitter rm2 vss e5m
 ties emitter {rd1 rm1 rm2 rd2} vss
 
-res_wire ladder rz m z
 res_wire ladder rx1 r ""
 foreach {first second end} {rx1 rx2 bottom rx2 rx3 top rx3 rx4 bottom rx4 rx5 top rx5 rx6 bottom rx6 rx7 top} {
     link $first $second $end
@@ -479,7 +484,6 @@ res_wire ladder rx7 "" vss
 res_wire ladder rb1 bc ""
 link rb1 rb2 bottom
 res_wire ladder rb2 nb ""
-ties ladder {rz} vss
 ties ladder {rx1 rx2 rx3 rx4 rx5 rx6 rx7} vss
 ties ladder {rb1 rb2} vss
 
