@@ -31,6 +31,7 @@ macro: rtl
 layout:
 	mkdir -p build/layout
 	for cell in $(LAYOUTS); do \
+		rm -f build/layout/$$cell.gds; \
 		$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$cell.tcl > build/layout/$$cell.log 2>&1 && \
 		$(PYTHON_EXE) layout/extblock.py build/layout/$$cell.gds || exit 1; \
 	done

@@ -221,6 +221,21 @@ proc link {first second end} {
     rect m2 [get $first x] [expr {$y - 0.14}] [get $second x] [expr {$y + 0.14}]
 }
 
+# segments joined end to end, from the top of the first to the far end of the last
+proc chain {row prefix count first last} {
+    set names [lmap k [parts $count] {string cat $prefix $k}]
+    res_wire $row [lindex $names 0] $first ""
+    for {set k 1} {$k < $count} {incr k} {
+        link [lindex $names [expr {$k - 1}]] [lindex $names $k] [expr {$k % 2 ? "bottom" : "top"}]
+    }
+    if {$count % 2} {
+        res_wire $row [lindex $names end] "" $last
+    } else {
+        res_wire $row [lindex $names end] $last ""
+    }
+    ties $row $names vss
+}
+
 proc ring_tie {row name side net} {
     lassign [get $name bbox] x1 y1 x2 y2
     set x [expr {[get $name x] + ($side eq "left" ? $x1 : $x2)}]
@@ -278,16 +293,24 @@ proc size {name key} {
 # a mos of the schematic drawn as parts of equal fingers
 proc mos {name kind parts {suffixes {""}}} {
     set nf [expr {[size $name ng] / $parts}]
-    set finger [expr {[size $name w] / [size $name ng]}]
+    set finger [expr {double([size $name w]) / [size $name ng]}]
     set params [list w $finger l [size $name l] nf $nf guard 1]
     foreach suffix $suffixes {
         device $name$suffix sg13_hv_$kind $params
     }
 }
 
+proc parts {count} {
+    set names {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend names $k
+    }
+    return $names
+}
+
 # a resistor of the schematic drawn as series segments
 proc res {name parts {suffixes {""}}} {
-    set l [expr {[size $name l] / $parts}]
+    set l [expr {double([size $name l]) / $parts}]
     foreach suffix $suffixes {
         device $name$suffix rppd [list w [size $name w] l $l bar 0]
     }
@@ -335,12 +358,12 @@ res rd 2 {1 2}
 res rm 2 {1 2}
 
 res rz 2 {1 2}
-res rx 7 {1 2 3 4 5 6 7}
-res rb 2 {1 2}
+res rx 14 [parts 14]
+res rb 4 [parts 4]
 
 # floorplan, top to bottom
 
-set rows {
+set rows [subst {
     bias {mpap mpb mpr mpu mpn mpan}
     degeneration {rsp rcp rcn rsn}
     supply {mfp1 mkp1 mkp2 mfp2 mfn2 mkn2 mkn1 mfn1}
@@ -349,8 +372,8 @@ set rows {
     sink {msp mnb msn}
     mirror {mdc md1 mm1 mm2 md2 mmc mo 1.5 rz1 rz2}
     emitter {rd1 rm1 rm2 rd2}
-    ladder {rx1 rx2 rx3 rx4 rx5 rx6 rx7 1.5 rb1 rb2}
-}
+    ladder {[concat [lmap k [parts 14] {string cat rx $k}] 1.5 [lmap k [parts 4] {string cat rb $k}]]}
+}]
 set gap 3.0
 set y 0
 set half 0
@@ -476,16 +499,8 @@ res_wire emitter rm1 e5 e5m
 res_wire emitter rm2 vss e5m
 ties emitter {rd1 rm1 rm2 rd2} vss
 
-res_wire ladder rx1 r ""
-foreach {first second end} {rx1 rx2 bottom rx2 rx3 top rx3 rx4 bottom rx4 rx5 top rx5 rx6 bottom rx6 rx7 top} {
-    link $first $second $end
-}
-res_wire ladder rx7 "" vss
-res_wire ladder rb1 bc ""
-link rb1 rb2 bottom
-res_wire ladder rb2 nb ""
-ties ladder {rx1 rx2 rx3 rx4 rx5 rx6 rx7} vss
-ties ladder {rb1 rb2} vss
+chain ladder rx 14 r vss
+chain ladder rb 4 bc nb
 
 # mim capacitors over the devices, each in its own band
 
