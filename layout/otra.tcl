@@ -121,7 +121,7 @@ proc creach {net side y} {
     global columns
     foreach key [columns_of $net] {
         lassign [dict get $columns $key] name x ys
-        if {($side eq "left") == ($x < 0) || $side eq "any"} {
+        if {($side eq "left") == ($x < 0)} {
             lappend ys $y
             dict set columns $key [list $name $x $ys]
             return $x
@@ -222,8 +222,8 @@ proc link {first second end} {
 }
 
 # segments joined end to end, from the top of the first to the far end of the last
-proc chain {row prefix count first last} {
-    set names [lmap k [parts $count] {string cat $prefix $k}]
+proc chain {row name count first last} {
+    set names [parts $name $count]
     res_wire $row [lindex $names 0] $first ""
     for {set k 1} {$k < $count} {incr k} {
         link [lindex $names [expr {$k - 1}]] [lindex $names $k] [expr {$k % 2 ? "bottom" : "top"}]
@@ -241,6 +241,14 @@ proc ring_tie {row name side net} {
     set x [expr {[get $name x] + ($side eq "left" ? $x1 : $x2)}]
     tie $x [ty $row $net]
     reach $row $net $x
+}
+
+# every ring of a row of abutted devices
+proc ties {row names net} {
+    foreach name $names {
+        ring_tie $row $name left $net
+    }
+    ring_tie $row [lindex $names end] right $net
 }
 
 # rows of abutted devices, centred on x = 0; returns the half width
@@ -290,76 +298,79 @@ proc size {name key} {
     return [dict get $sizes $name $key]
 }
 
-# a mos of the schematic drawn as parts of equal fingers
-proc mos {name kind parts {suffixes {""}}} {
-    set nf [expr {[size $name ng] / $parts}]
-    set finger [expr {double([size $name w]) / [size $name ng]}]
-    set params [list w $finger l [size $name l] nf $nf guard 1]
-    foreach suffix $suffixes {
-        device $name$suffix sg13_hv_$kind $params
+# names of the parts of a device drawn in more than one piece
+proc parts {name count} {
+    if {$count == 1} {
+        return [list $name]
     }
-}
-
-proc parts {count} {
     set names {}
     for {set k 1} {$k <= $count} {incr k} {
-        lappend names $k
+        lappend names $name$k
     }
     return $names
 }
 
+# a mos of the schematic drawn as parallel parts of equal fingers
+proc mos {name kind {count 1}} {
+    set nf [expr {[size $name ng] / $count}]
+    set finger [expr {double([size $name w]) / [size $name ng]}]
+    foreach part [parts $name $count] {
+        device $part sg13_hv_$kind [list w $finger l [size $name l] nf $nf guard 1]
+    }
+}
+
 # a resistor of the schematic drawn as series segments
-proc res {name parts {suffixes {""}}} {
-    set l [expr {double([size $name l]) / $parts}]
-    foreach suffix $suffixes {
-        device $name$suffix rppd [list w [size $name w] l $l bar 0]
+proc res {name {count 1}} {
+    set l [expr {double([size $name l]) / $count}]
+    foreach part [parts $name $count] {
+        device $part rppd [list w [size $name w] l $l bar 0]
     }
 }
 
 # devices
 
-mos mpap pmos 1
-mos mpb pmos 1
-mos mpr pmos 1
-mos mpu pmos 1
-mos mpn pmos 1
-mos mpan pmos 1
+mos mpap pmos
+mos mpb pmos
+mos mpr pmos
+mos mpu pmos
+mos mpn pmos
+mos mpan pmos
 
-mos mfp pmos 2 {1 2}
-mos mkp pmos 2 {1 2}
-mos mfn pmos 2 {1 2}
-mos mkn pmos 2 {1 2}
+mos mfp pmos 2
+mos mkp pmos 2
+mos mfn pmos 2
+mos mkn pmos 2
 
-mos mfcp pmos 1
-mos mkcp pmos 1
-mos mkcn pmos 1
-mos mfcn pmos 1
+mos mfcp pmos
+mos mkcp pmos
+mos mkcn pmos
+mos mfcn pmos
 
-res rsp 1
-res rcp 1
-res rcn 1
-res rsn 1
+res rsp
+res rcp
+res rcn
+res rsn
 
-mos mcp nmos 1
-mos mnr nmos 1
-mos mcn nmos 1
+mos mcp nmos
+mos mnr nmos
+mos mcn nmos
 
-mos msp nmos 1
-mos mnb nmos 1
-mos msn nmos 1
+mos msp nmos
+mos mnb nmos
+mos msn nmos
 
-mos mdc nmos 1
-mos md nmos 2 {1 2}
-mos mm nmos 2 {1 2}
-mos mmc nmos 1
-mos mo nmos 1
+mos mdc nmos
+mos md nmos 2
+mos mm nmos 2
+mos mmc nmos
+mos mo nmos
 
-res rd 2 {1 2}
-res rm 2 {1 2}
+res rd 2
+res rm 2
 
-res rz 2 {1 2}
-res rx 14 [parts 14]
-res rb 4 [parts 4]
+res rz 2
+res rx 14
+res rb 4
 
 # floorplan, top to bottom
 
@@ -372,7 +383,7 @@ set rows [subst {
     sink {msp mnb msn}
     mirror {mdc md1 mm1 mm2 md2 mmc mo 1.5 rz1 rz2}
     emitter {rd1 rm1 rm2 rd2}
-    ladder {[concat [lmap k [parts 14] {string cat rx $k}] 1.5 [lmap k [parts 4] {string cat rb $k}]]}
+    ladder {[concat [parts rx 14] 1.5 [parts rb 4]]}
 }]
 set gap 3.0
 set y 0
@@ -394,7 +405,6 @@ foreach {row names} $rows {
     set half $height
     set previous $row
 }
-set bottom [expr {$y - $half}]
 
 # tracks, listed from the top of each row's core
 
@@ -412,9 +422,9 @@ proc tracks {row pitch nets} {
 }
 
 tracks bias 0.9 {vdd ib {ap an} g1 out bc}
+tracks degeneration 0.9 {vdd vss {sp sn} {cp cn}}
 tracks supply 0.9 {vdd {sp sn} {cp cn} {fp fn} {kp kn} {ap an}}
 tracks cascode 0.9 {vdd nb {fp fn} {kp kn} {p n} {z d4}}
-tracks degeneration 0.9 {vdd vss {sp sn} {cp cn}}
 tracks gate 0.9 {vss g1 {p n} {ap an} r}
 tracks sink 0.8 {vss nb {p n}}
 tracks mirror 0.75 {vss bc d4 h4 h5 e4 e5 z out m}
@@ -435,13 +445,6 @@ foreach {left right} {z d4 p n ap an vss vss out bc g1 g1 nb nb vdd vdd sp sn cp
 
 # wiring
 
-proc ties {row names net} {
-    foreach name $names {
-        ring_tie $row $name left $net
-    }
-    ring_tie $row [lindex $names end] right $net
-}
-
 mos_wire bias mpap vdd ap ib
 mos_wire bias mpb vdd ib ib
 mos_wire bias mpr vdd g1 ib
@@ -449,6 +452,12 @@ mos_wire bias mpu vdd out ib
 mos_wire bias mpn vdd bc ib
 mos_wire bias mpan vdd an ib 1
 ties bias {mpap mpb mpr mpu mpn mpan} vdd
+
+res_wire degeneration rsp vdd sp
+res_wire degeneration rcp vdd cp
+res_wire degeneration rcn vdd cn
+res_wire degeneration rsn vdd sn
+ties degeneration {rsp rcp rcn rsn} vss
 
 foreach part {1 2} {
     mos_wire supply mfp$part sp fp ap
@@ -463,12 +472,6 @@ mos_wire cascode mkcp kp z nb
 mos_wire cascode mkcn kn d4 nb 1
 mos_wire cascode mfcn fn n nb 1
 ties cascode {mfcp mkcp mkcn mfcn} vdd
-
-res_wire degeneration rsp vdd sp
-res_wire degeneration rcp vdd cp
-res_wire degeneration rcn vdd cn
-res_wire degeneration rsn vdd sn
-ties degeneration {rsp rcp rcn rsn} vss
 
 mos_wire gate mcp p ap g1
 mos_wire gate mnr r g1 g1
@@ -530,9 +533,16 @@ proc cap_top {name net side dy} {
     via 4 $x [expr {$y + 0.9}]
 }
 
-set top_edge [expr {[lindex [get mpap bbox] 3] + 1.0}]
-lassign [get mpap bbox] x1 y1 x2 y2
-set band [expr {$top_edge - [size cap w] / 2.0 - 0.6}]
+proc plate {name} {
+    return [expr {[size $name w] / 2.0 + 0.6}]
+}
+
+# centre of the band below the one of the capacitor above
+proc band {center above name} {
+    return [expr {$center - [plate $above] - 2.0 - [plate $name]}]
+}
+
+set band [expr {[lindex [get mpap bbox] 3] + 1.0 - [plate cap]}]
 cap cap -12 $band
 cap can 12 $band
 cap_top cap vdd left 4
@@ -540,17 +550,17 @@ cap_bottom cap ap left -4
 cap_top can vdd right 4
 cap_bottom can an right -4
 
-set band [expr {$band - [size cap w] / 2.0 - 0.6 - 2.0 - [size cg1 w] / 2.0 - 0.6}]
+set band [band $band cap cg1]
 cap cg1 0 $band
 cap_top cg1 g1 left 10
 cap_bottom cg1 vss right -10
 
-set band [expr {$band - [size cg1 w] / 2.0 - 0.6 - 2.0 - [size cnb w] / 2.0 - 0.6}]
+set band [band $band cg1 cnb]
 cap cnb 0 $band
 cap_top cnb nb right 5
 cap_bottom cnb vss left -5
 
-set band [expr {$band - [size cnb w] / 2.0 - 0.6 - 2.0 - [size cc w] / 2.0 - 0.6}]
+set band [band $band cnb cc]
 cap cc 0 $band
 cap_top cc out left 3
 cap_bottom cc m left -3
@@ -568,6 +578,8 @@ puts "otra [box values]"
 drc check
 drc catchup
 puts "drc [drc list count total]"
-foreach {why boxes} [drc listall why] { foreach b [lrange $boxes 0 5] { puts "E $why :: $b" } }
+foreach {why boxes} [drc listall why] {
+    puts "drc error $why at [lindex $boxes 0]"
+}
 gds write otra.gds
 quit -noprompt
