@@ -2,9 +2,12 @@ CONFIG := signoff/visoran.toml
 CORNER ?= tt
 PYTHON ?= python3
 IVERILOG ?= iverilog
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 BENCHES := trim zero testmode ac noise loop ovd idd func startup thd zero_step ctrl_block
 
-.PHONY: all rtl macro test signoff crossings pending layout $(BENCHES)
+.PHONY: all rtl macro test signoff crossings pending layout rules $(BENCHES)
 
 all: rtl
 
@@ -23,6 +26,25 @@ $(BENCHES): rtl
 macro: rtl
 	signoff sim $(CONFIG) func --corner tt
 
+# drawn cells, rebuilt from their scripts: pd_stage.tcl draws mos_pair and zero_cap, otra.tcl the otra
+DRAWN := mos_pair zero_cap otra
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f $(DRAWN:%=build/layout/%.gds)
+	for script in pd_stage otra; do \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$script.tcl </dev/null > build/layout/$$script.log 2>&1 || exit 1; \
+	done
+	for cell in $(DRAWN); do \
+		test -s build/layout/$$cell.gds || { echo "no layout of $$cell, see build/layout" >&2; exit 1; }; \
+		$(PYTHON_EXE) layout/extblock.py build/layout/$$cell.gds || exit 1; \
+	done
+
+# own measures of LU.b and the wide-metal spacing on the drawn cells
+rules: layout
+	$(PYTHON_EXE) -m layout.rules --strict $(DRAWN:%=build/layout/%.gds)
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -36,11 +58,3 @@ crossings: rtl
 
 pending:
 	@cat signoff/pending
-
-# drawn cells of the pd stage, build/layout/CELL.gds
-PDK_ROOT ?= /opt/pdk
-MAGIC ?= magic
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-layout:
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pd_stage.tcl </dev/null

@@ -129,6 +129,7 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", help="GDS files, one top cell each")
     parser.add_argument("--markers", default="build/rules",
                         help="folder for the violation lists, one FILE.txt for each FILE.gds")
+    parser.add_argument("--strict", action="store_true", help="exit with 2 when any violation is found")
     args = parser.parse_args(argv)
 
     totals = {"lub": 0, "wide_space": 0}
@@ -159,7 +160,7 @@ def main(argv=None):
         return 1
     for key, count in totals.items():
         print(f"{key}_violations = {count}")
-    return 0
+    return 2 if args.strict and any(totals.values()) else 0
 
 
 if __name__ == "__main__":

@@ -201,6 +201,17 @@ def test_counts_totals_and_markers(tmp_path, capsys):
     assert "M1.e 0.000 3.500 6.000 3.700" in far_markers
 
 
+def test_strict_fails_on_a_violation_only(tmp_path, capsys):
+    for name, space in (("near", 15), ("far", 25)):
+        layout, cell = nmos_with_tie(space)
+        box(layout, cell, METAL1, 0, 0, 5, 0.5)
+        layout.write(str(tmp_path / f"{name}.gds"))
+    clean = [str(tmp_path / "near.gds"), "--markers", str(tmp_path / "markers"), "--strict"]
+    assert run(clean, capsys)[0] == 0
+    status, out, _ = run([str(tmp_path / "far.gds"), "--markers", str(tmp_path / "markers"), "--strict"], capsys)
+    assert status == 2 and "lub_violations = 1" in out.splitlines()
+
+
 def test_a_missing_file_fails(tmp_path, capsys):
     status, out, err = run([str(tmp_path / "absent.gds"), "--markers", str(tmp_path)], capsys)
     assert status != 0 and "= 0" not in out and "absent.gds" in err
