@@ -69,16 +69,22 @@ def channel_pair(text, segments=CHANNEL_SEGMENTS):
     """mos_pair_channel: each device of mos_pair split into series segments along its channel.
 
     A lumped PSP device is quasi-static, so the phase lag of a 40 um channel at high
-    frequency is missed. Outer junctions keep their areas, inner ones get none.
+    frequency is missed. Outer junctions keep their areas, inner ones get none. A drawn pair
+    has each device in parts and its wiring capacitors, which are kept as they are.
     """
     lines = subcircuit(text, "mos_pair").splitlines()
     ports = lines[0].split()[2:]
     body = [".subckt mos_pair_channel " + " ".join(ports)]
-    devices = 0
+    gates = {}
     for line in lines[1:-1]:
         fields = line.split("$")[0].split(";")[0].split()
-        if not fields or not fields[0].lower().startswith("x"):
+        if not fields or fields[0].startswith("*"):
             continue
+        if fields[0].lower().startswith("c"):
+            body.append(" ".join(fields))
+            continue
+        if not fields[0].lower().startswith("x"):
+            raise SimError(f"mos_pair line is neither a device nor a capacitor: {line.strip()!r}")
         try:
             name, drain, gate, source, bulk, model = fields[:6]
             values = dict(field.split("=", 1) for field in fields[6:])
@@ -97,9 +103,11 @@ def channel_pair(text, segments=CHANNEL_SEGMENTS):
                 sizes.update(**{"as": "1e-30", "ps": "0"})
             body.append(f"{name}_{index} {nodes[index]} {gate} {nodes[index + 1]} {bulk} {model} " +
                         " ".join(f"{key}={value}" for key, value in sizes.items()))
-        devices += 1
-    if devices != 2:
-        raise SimError(f"mos_pair has {devices} devices, not two")
+        gates[gate] = gates.get(gate, 0) + 1
+    counts = [gates.get(port, 0) for port in ports[3:5]]
+    if sorted(gates) != sorted(ports[3:5]) or counts[0] != counts[1]:
+        raise SimError(f"mos_pair has {sum(gates.values())} devices, "
+                       f"{counts[0]} on {ports[3]} and {counts[1]} on {ports[4]}")
     body.append(".ends mos_pair_channel")
     return "\n".join(body)
 

@@ -60,8 +60,26 @@ def test_missing_pair_is_refused():
 
 def test_a_pair_of_three_devices_is_refused():
     text = PAIR.replace("xmb x vb", "xmc x vb yb vss sg13_hv_nmos w=10u l=40u\nxmb x vb")
-    with pytest.raises(SimError, match="3 devices"):
+    with pytest.raises(SimError, match="3 devices, 1 on va and 2 on vb"):
         sim.channel_pair(text)
+
+
+def test_a_drawn_pair_keeps_its_parts_and_wiring():
+    drawn = """.subckt mos_pair x ya yb va vb vss
+X0 ya va x vss sg13_hv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=40u pre_layout=0
+X1 x va ya vss sg13_hv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=40u pre_layout=0
+X2 yb vb x vss sg13_hv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=40u pre_layout=0
+X3 x vb yb vss sg13_hv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=40u pre_layout=0
+Cw0 va vb 3.57519e-15
+Cw1 va vss 5.59155e-14
+.ends mos_pair
+"""
+    text = sim.channel_pair(drawn)
+    rows = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(rows) == 32
+    assert rows[0][1] == "ya" and rows[7][3] == "x" and rows[8][1] == "x" and rows[15][3] == "ya"
+    assert "Cw0 va vb 3.57519e-15" in text.splitlines()
+    assert "Cw1 va vss 5.59155e-14" in text.splitlines()
 
 
 def test_a_garbled_device_is_refused():
