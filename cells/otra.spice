@@ -16,10 +16,10 @@ xcap vdd ap cap_cmim w=15u l=15u  $ 0.34 pf on the supply gates sets the input r
 xmpap ap ib vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ four units, 40 ua in the cg device
 xmcp ap g1 p vss sg13_hv_nmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u  $ 0.6 ms at 40 ua, l=1u keeps dibl off the input level
 xmsp p nb vss vss sg13_hv_nmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  $ six units, leaves 20 ua in the supply device when dark
-xrsp vdd sp vss rppd w=2u l=10u b=0  $ 1.3 kohm, 0.3 v at full pair current
+xrsp vdd sp vss rppd w=8u l=40u b=0  $ 1.3 kohm, 0.3 v at full pair current, 320 um2 so that the copy matches to 0.08%
 xmfp fp ap sp vdd sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ stays saturated up to 240 ua
 xmfcp p nb fp vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ puts the supply drain where the copy drain is
-xrcp vdd cp vss rppd w=2u l=10u b=0  $ matches the supply degeneration
+xrcp vdd cp vss rppd w=8u l=40u b=0  $ matches the supply degeneration
 xmkp kp ap cp vdd sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ 1:1 copy of the supply device
 xmkcp z nb kp vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ same as the supply cascode
 
@@ -28,20 +28,20 @@ xcan vdd an cap_cmim w=15u l=15u  $ 0.34 pf on the supply gates sets the input r
 xmpan an ib vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ four units, 40 ua in the cg device
 xmcn an g1 n vss sg13_hv_nmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u  $ 0.6 ms at 40 ua, l=1u keeps dibl off the input level
 xmsn n nb vss vss sg13_hv_nmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  $ six units, leaves 20 ua in the supply device when dark
-xrsn vdd sn vss rppd w=2u l=10u b=0  $ 1.3 kohm, 0.3 v at full pair current
+xrsn vdd sn vss rppd w=8u l=40u b=0  $ 1.3 kohm, 0.3 v at full pair current, 320 um2 so that the copy matches to 0.08%
 xmfn fn an sn vdd sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ stays saturated up to 240 ua
 xmfcn n nb fn vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ puts the supply drain where the copy drain is
-xrcn vdd cn vss rppd w=2u l=10u b=0  $ matches the supply degeneration
+xrcn vdd cn vss rppd w=8u l=40u b=0  $ matches the supply degeneration
 xmkn kn an cn vdd sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ 1:1 copy of the supply device
 xmkcn d4 nb kn vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ same as the supply cascode
 
 * differencing mirror
 xmdc d4 bc h4 vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ low-voltage cascode, both mirror drains sit alike
 xmd h4 d4 e4 vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ saturated from 20 to 240 ua with 0.5 v at z
-xrd e4 vss vss rppd w=2u l=6u b=0  $ 0.8 kohm degeneration for matching
+xrd e4 vss vss rppd w=8u l=24u b=0  $ 0.8 kohm degeneration, 192 um2 for matching
 xmmc z bc h5 vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ low-voltage cascode, both mirror drains sit alike
 xmm h5 d4 e5 vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ saturated from 20 to 240 ua with 0.5 v at z
-xrm e5 vss vss rppd w=2u l=6u b=0  $ 0.8 kohm degeneration for matching
+xrm e5 vss vss rppd w=8u l=24u b=0  $ 0.8 kohm degeneration, 192 um2 for matching
 
 * output
 xmpu out ib vdd vdd sg13_hv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  $ ten units, 100 ua pull-up
