@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 BENCHES := trim zero testmode ac noise loop ovd idd func startup thd zero_step ctrl_block
 
-.PHONY: all rtl macro test signoff crossings pending layout rules $(BENCHES)
+.PHONY: all rtl macro test signoff crossings pending layout rules picture $(BENCHES)
 
 all: rtl
 
@@ -40,6 +40,10 @@ layout:
 		test -s build/layout/$$cell.gds || { echo "no layout of $$cell, see build/layout" >&2; exit 1; }; \
 		$(PYTHON_EXE) layout/extblock.py build/layout/$$cell.gds || exit 1; \
 	done
+
+# the picture in doc/, generated from the drawn cells
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout doc/pd_stage_layout.png
 
 # own measures of LU.b and the wide-metal spacing on the drawn cells
 rules: layout
