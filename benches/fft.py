@@ -2,8 +2,6 @@
 
 import cmath
 import math
-import os
-import sys
 from pathlib import Path
 
 F0_HZ = 100e3
@@ -75,6 +73,11 @@ def harmonics(times, values, f0=F0_HZ, periods=PERIODS, count=HARMONICS):
     return amplitudes
 
 
+def db(ratio):
+    """An amplitude ratio in dB."""
+    return 20 * math.log10(ratio)
+
+
 def thd_dbc(amplitudes):
     """THD in dB below the fundamental, from harmonic amplitudes starting at the fundamental."""
     fundamental = amplitudes[0]
@@ -84,25 +87,3 @@ def thd_dbc(amplitudes):
     if power <= 0:
         raise RecordError("the record has no harmonics at all, which no circuit gives")
     return 10 * math.log10(power / fundamental ** 2)
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("fft: SIGNOFF_DIR is unset", file=sys.stderr)
-        return 1
-    try:
-        amplitudes = harmonics(*read_record(Path(folder) / RECORD))
-        thd = thd_dbc(amplitudes)
-    except RecordError as error:
-        print(f"fft: {error}", file=sys.stderr)
-        return 1
-    print(f"fund_peak_v = {amplitudes[0]:.5f}")
-    print(f"hd2_dbc = {20 * math.log10(amplitudes[1] / amplitudes[0]):.3f}")
-    print(f"hd3_dbc = {20 * math.log10(amplitudes[2] / amplitudes[0]):.3f}")
-    print(f"thd_dbc = {thd:.3f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

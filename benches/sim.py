@@ -230,25 +230,29 @@ RTL_MODEL = f'.model rx_ctrl_rtl d_cosim simulation="ivlng" sim_args=["{ROOT}/bu
 CONTROL_LINES = ("t0", "t1", "t2", "t3", "t4", "zon", "z0", "z1", "z2", "tap", "inj")
 
 
-def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None, stepped=None):
+def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None, stepped=None, light=None):
     """Body of a deck with the macro on its bench, its controls, and a control block.
 
     The controls come from rx_ctrl behind static pins, or, for operating points, from
     held, the line levels (0 or 1, or parameter expressions) that rx_ctrl gave, or from
-    stepped, a (before, after, time) change of the held levels.
+    stepped, a (before, after, time) change of the held levels. light is a transient source
+    function of the light about its operating point, for held lines.
     """
     values = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
     values.update(params)
-    if stepped is None:
+    if held is not None:
+        # operating points, and transients from them, keep the supplies
+        sources = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}", ("vlight light 0 dc {iph} " + (light or "")).strip()]
+    elif stepped is None:
         sources = ["vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
                    "vddd vddd 0 dc {vddd} pwl(0 0 1u 0 2u {vddd})",
                    "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})"]
     else:
         # a transient from the operating point keeps the supplies, and steps the light with the lines
         before, after, time = stepped
-        light = values.get("iph_after", values["iph"])
+        lit = values.get("iph_after", values["iph"])
         sources = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}",
-                   f"vlight light 0 dc {{iph}} pwl(0 {{iph}} {time:.9g} {{iph}} {time + 50e-9:.9g} {light})"]
+                   f"vlight light 0 dc {{iph}} pwl(0 {{iph}} {time:.9g} {{iph}} {time + 50e-9:.9g} {lit})"]
     lines = [".param " + " ".join(f"{key}={value}" for key, value in values.items()),
              ".option method=gear reltol=1e-4"] + sources + [
              # the macro comes first, so that a mismatch sample draws the same devices in every deck
@@ -395,13 +399,14 @@ STEP_READ = 10e-6
 
 
 def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, title="visoran readings",
-                rshunt="100meg", shared=False):
+                rshunt="100meg", shared=False, extra=""):
     """Probe voltages of pin-state pairs, each a dark state and the lit or injected state at its code.
 
     A lit state's operating point takes OUT or ATB to the end of its range, where Newton can fail
     from the power-up state, so each pair is one transient from the dark operating point: the
     light and the lines step at 1 us, and each state is averaged over the microsecond before
     its end. The photodiode has no diffusion lag here. The values print as PROBE_K for state K.
+    extra is bench circuitry that goes into each deck beside the macro.
     """
     values = {}
     for number, (dark, lit) in enumerate(pairs):
@@ -420,7 +425,7 @@ def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, t
         def attempt(nodesets, number=number, params=params, control=control, before=before, after=after,
                     labels=labels):
             body = nodesets + "\n" + receiver(params, "\n".join(control), diffusion=0, rshunt=rshunt,
-                                               stepped=(before, after, STEP_AT))
+                                               stepped=(before, after, STEP_AT)) + extra
             text = deck(corner, body, temp=temp, supplies=supplies, title=title)
             return (shared_run if shared else run)(corner, f"{name}_{number}", text, labels)
 

@@ -76,14 +76,11 @@ def test_falling_time_is_refused(tmp_path):
         fft.read_record(path)
 
 
-def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
-    record(tmp_path / fft.RECORD)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert fft.main() == 0
-    out = capsys.readouterr().out
-    assert "thd_dbc = -39.5" in out
+def test_db_of_known_ratios():
+    assert fft.db(10.0) == pytest.approx(20.0)
+    assert fft.db(0.01) == pytest.approx(-40.0)
 
 
-def test_main_fails_without_a_record(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert fft.main() == 1
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError, match="no record"):
+        fft.read_record(tmp_path / fft.RECORD)
