@@ -36,12 +36,13 @@ xmkn kn an cn vdd sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62
 xmkcn d4 nb kn vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ same as the supply cascode
 
 * differencing mirror
-xmdc d4 bc h4 vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ low-voltage cascode, both mirror drains sit alike
-xmd h4 d4 e4 vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ saturated from 20 to 240 ua with 0.5 v at z
+xmdc d4 bc h4 vss sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ wide, so h4 keeps the mirror saturated at full scale
+xmd h4 d4 e4 vss sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ w/l 80 keeps vdsat near 0.2 v at 220 ua, same area as before
 xrd e4 vss vss rppd w=8u l=24u b=0  $ 0.8 kohm degeneration, 192 um2 for matching
-xmmc z bc h5 vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ low-voltage cascode, both mirror drains sit alike
-xmm h5 d4 e5 vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ saturated from 20 to 240 ua with 0.5 v at z
+xmmc z bc h5 vss sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ matches xmdc
+xmm h5 d4 e5 vss sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ matches xmd
 xrm e5 vss vss rppd w=8u l=24u b=0  $ 0.8 kohm degeneration, 192 um2 for matching
+xcd4 d4 vss cap_cmim w=20u l=20u  $ 0.6 pf slows the n path back to the p path, lit loops at fast and -40 c lose gain margin without it
 
 * output
 xmpu out ib vdd vdd sg13_hv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  $ ten units, 100 ua pull-up
