@@ -3,8 +3,8 @@
 from benches import sim
 
 FULL_SCALE = 10e-6
-PAIR_W = "10u"
-PAIR_L = "40u"
+PAIR_W = "12.65u"
+PAIR_L = "31.6u"
 
 # A deck can't read a device's threshold from an extracted netlist, so each pair gets a
 # diode-connected device of its size at 100 nA x W/L, with its source driven to the terminal
