@@ -78,9 +78,52 @@ proc mos {device name x y params} {
     set parent [device_cell $name]
     set defaults [dict merge [sg13g2::${device}_defaults] \
         {guard 0 doports 0 viasrc 0 viadrn 0 viagate 0}]
-    sg13g2::${device}_draw [dict merge $defaults $params]
+    set params [dict merge $defaults $params]
+    sg13g2::${device}_draw $params
+    trim_channel $params
     open_cell $parent
     place $name $x $y
+}
+
+# the generator rounds either side of the channel to the 5 nm grid, so a finger
+# of 6.325 um comes out 6.33 um wide. the excess is erased along the edge
+# without a gate contact, where the contacts keep their enclosure
+proc trim_channel {params} {
+    box values -1000 -1000 1000 1000
+    select area hvnfet,hvpfet
+    lassign [select bbox] left bottom right top
+    select clear
+    set excess [expr {round(($top - $bottom - [dict get $params w]) * 1000)}]
+    if {$excess <= 0} {
+        return
+    }
+    set excess [expr {$excess / 1000.0}]
+    if {[dict get $params botc]} {
+        box values [expr {$left - 1}] [expr {$top - $excess}] [expr {$right + 1}] $top
+    } else {
+        box values [expr {$left - 1}] $bottom [expr {$right + 1}] [expr {$bottom + $excess}]
+    }
+    erase hvndiff,hvpdiff
+}
+
+# bare diffusion in place of part of a diffusion contact, in the edit cell
+proc uncontact {x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    erase hvndc,m1
+    paint hvndiff
+}
+
+# w and l in um of one device line of a schematic
+proc device_size {path name} {
+    set deck [open $path]
+    set text [read $deck]
+    close $deck
+    if {![regexp -nocase -line "^$name\\s.*\$" $text line]
+            || ![regexp {\sw=([0-9.]+)u} $line -> w]
+            || ![regexp {\sl=([0-9.]+)u} $line -> l]} {
+        error "no w and l in um for $name in $path"
+    }
+    return [list $w $l]
 }
 
 # cmim unit from the kit's generator, origin at its centre
@@ -117,15 +160,35 @@ proc write_cell {name} {
 proc mos_pair {} {
     open_cell mos_pair
 
+    # each device as two halves, one in either row
+    lassign [device_size cells/mos_pair.spice xma] w l
+    set half [expr {$w / 2.0}]
+
+    # half a finger as the generator draws it, rounded up to 5 nm
+    set reach [expr {(round($w * 100) + 1) / 2 * 0.005}]
+
     # cross-quad, each row ya|A|x|B|yb or yb|B|x|A|ya with x shared
-    set row 5.0
-    mos sg13_hv_nmos mos_pair_upper 0 $row {w 5 l 40 nf 2 topc 1 botc 0}
-    mos sg13_hv_nmos mos_pair_lower 0 -$row {w 5 l 40 nf 2 topc 0 botc 1}
+    set row [expr {$reach + 2.5}]
+    mos sg13_hv_nmos mos_pair_upper 0 $row [list w $half l $l nf 2 topc 1 botc 0]
+    mos sg13_hv_nmos mos_pair_lower 0 -$row [list w $half l $l nf 2 topc 0 botc 1]
 
     # outer pads sit on the end contacts, just clear of the gate poly
-    set outer 40.45
-    set contact_end [expr {$row - 2.525}]
-    set gate_bar [expr {$row + 2.625}]
+    set outer [expr {$l + 0.45}]
+    set contact_end [expr {$row - $reach - 0.025}]
+    set gate_bar [expr {$row + $reach + 0.125}]
+
+    # the x contacts keep only their inner 4.5 um. their metal1 couples to both
+    # gates along its length, and x would otherwise grow with the width
+    set x_contact 4.5
+    set cut_from [expr {-$reach - 0.025 + $x_contact}]
+    set cut_to [expr {$reach - 0.165}]
+    if {$cut_to > $cut_from} {
+        open_cell mos_pair_upper
+        uncontact -0.13 $cut_from 0.13 $cut_to
+        open_cell mos_pair_lower
+        uncontact -0.13 -$cut_to 0.13 -$cut_from
+        open_cell mos_pair
+    }
 
     # x, the shared middle diffusions, brought up to metal4
     rect m1 -0.13 -$contact_end 0.13 $contact_end
@@ -143,30 +206,33 @@ proc mos_pair {} {
     wire m2 0.5 $outer $landing $outer -1.2 -$outer -1.2 -$outer -$landing
 
     # gate pads over the poly contact bars
-    foreach {x y} [list -20 $gate_bar 20 $gate_bar -20 -$gate_bar 20 -$gate_bar] {
+    set gate [expr {$l / 2.0}]
+    foreach {x y} [list -$gate $gate_bar $gate $gate_bar -$gate -$gate_bar $gate -$gate_bar] {
         set sign [expr {$y > 0 ? 1 : -1}]
         rect m1 [expr {$x - 0.25}] [expr {$y - 0.08 * $sign}] [expr {$x + 0.25}] [expr {$y + 0.42 * $sign}]
     }
     set gate_via [expr {$gate_bar + 0.17}]
 
     # va on metal2 round the right side, vb on metal3 round the left
-    set loop_x 43
-    set loop_y 9
-    stack -20 $gate_via 1 2
-    stack 20 -$gate_via 1 2
-    wire m2 0.5 -20 $gate_via -20 $loop_y $loop_x $loop_y $loop_x -$loop_y 20 -$loop_y 20 -$gate_via
-    stack 20 $gate_via 1 3
-    stack -20 -$gate_via 1 3
-    wire m3 0.5 20 $gate_via 20 $loop_y -$loop_x $loop_y -$loop_x -$loop_y -20 -$loop_y -20 -$gate_via
+    set loop_x [expr {$l + 3}]
+    set loop_y [expr {$gate_bar + 1.375}]
+    stack -$gate $gate_via 1 2
+    stack $gate -$gate_via 1 2
+    wire m2 0.5 -$gate $gate_via -$gate $loop_y $loop_x $loop_y $loop_x -$loop_y $gate -$loop_y $gate -$gate_via
+    stack $gate $gate_via 1 3
+    stack -$gate -$gate_via 1 3
+    wire m3 0.5 $gate $gate_via $gate $loop_y -$loop_x $loop_y -$loop_x -$loop_y -$gate -$loop_y -$gate -$gate_via
 
-    tie_ring 0 0 90 22.4
+    set ring_x [expr {$loop_x + 2}]
+    set ring_y [expr {$loop_y + 2.2}]
+    tie_ring 0 0 [expr {2 * $ring_x}] [expr {2 * $ring_y}]
 
     pin x 1 m4 -0.25 -0.25 0.25 0.25
     pin ya 2 m3 -1 0.95 1 1.45
     pin yb 3 m2 -1 -1.45 1 -0.95
-    pin va 4 m2 42.75 -1 43.25 1
-    pin vb 5 m3 -43.25 -1 -42.75 1
-    pin vss 6 m1 -1 -11.28 1 -11.12
+    pin va 4 m2 [expr {$loop_x - 0.25}] -1 [expr {$loop_x + 0.25}] 1
+    pin vb 5 m3 [expr {-$loop_x - 0.25}] -1 [expr {-$loop_x + 0.25}] 1
+    pin vss 6 m1 -1 [expr {-$ring_y - 0.08}] 1 [expr {-$ring_y + 0.08}]
     write_cell mos_pair
 }
 
