@@ -626,6 +626,21 @@ Fix
    Not fixed. Smaller pairs trade the lag against mismatch, and a larger overdrive of Ma (Va nearer
    VDD) is not available at 3.0 V.
 
+Overdrive read from unsettled sense gates
+-----------------------------------------
+
+Symptom
+   The overdrive rows read 341.7 mV and more at every corner, but the same macro at the slow corner
+   and 125 C read 40.7 mV once the overdrive bench started from an operating point.
+Cause
+   Each bench-side sense device is a diode fed with 25 nA (100 nA x W/L), and its 400 um2 gate holds
+   about 2 pF, so its gate rose at about 12 mV/us from the power-up and had not reached its threshold
+   at the end of the 28 us transient. The bench read a threshold 0.38 V too low at the slow corner
+   and 125 C (0.536 V against 0.918 V in a lone operating point of the same device).
+Fix
+   The overdrive bench reads its sense gates at the operating point of a transient from the powered-up
+   state (the light steps at 1 us, as in the trim readings). The rows it had passed are listed again.
+
 Rows still open and their attempts
 ----------------------------------
 
