@@ -42,7 +42,6 @@ xrd e4 vss vss rppd w=8u l=24u b=0  $ 0.8 kohm degeneration, 192 um2 for matchin
 xmmc z bc h5 vss sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ matches xmdc
 xmm h5 d4 e5 vss sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ matches xmd
 xrm e5 vss vss rppd w=8u l=24u b=0  $ 0.8 kohm degeneration, 192 um2 for matching
-xcd4 d4 vss cap_cmim w=20u l=20u  $ 0.6 pf slows the n path back to the p path, lit loops at fast and -40 c lose gain margin without it
 
 * output
 xmpu out ib vdd vdd sg13_hv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  $ ten units, 100 ua pull-up

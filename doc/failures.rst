@@ -476,7 +476,10 @@ Cause
    1.106. OUT ends 100 mV below VO1 at code 21, which is the second OTRA's differencing error at
    the full-scale common-mode current (operating points of the trim bench's states, fast, -40 C).
 Fix
-   Not fixed. It belongs to the differencing mirrors of the OTRA (otra_differencing).
+   The differencing mirror and its cascodes are w=80u, l=1u, with 0.6 pF on the mirror diode (next
+   entries). With them and the pairs of W/L 0.4, the trim bench on the schematic read 98.9 to
+   102.8 kohm over tt, slow and fast at -40, 27 and 125 C, and 100.07 kohm at the fast corner and
+   -40 C after a trim to code 23 (design run before the sign-off).
 
 Differencing mismatch of the OTRA
 ---------------------------------
@@ -547,10 +550,11 @@ Symptom
 Cause
    The mirror and its cascodes have 0.21 V of drain against the 0.28 V that they need at 119 uA.
 Fix
-   Tried on the same cut: at w=80u and l=1u they stay saturated, and OUT sat 2.2 mV below VO1 at
-   10 uA (func, tt) and 2.9 mV below at the slow corner and -40 C (ovd). The wider mirror cost the
-   lit loops at the fast corner, -40 C and code 7 their gain margin (0.9 dB), and 0.6 pF on the
-   mirror diode brought it back to 4.2 dB.
+   First tried on the recompensated cut: at w=80u and l=1u they stay saturated, and OUT sat 2.2 mV
+   below VO1 at 10 uA (func, tt) and 2.9 mV below at the slow corner and -40 C (ovd). The wider
+   mirror cost the lit loops at the fast corner, -40 C and code 7 their gain margin (0.9 dB), and
+   0.6 pF on the mirror diode brought it back to 4.2 dB. The mirror and the 0.6 pF (xcd4) are now
+   in the OTRA.
 
 Zero-code change kicking the second OTRA
 ----------------------------------------
@@ -640,6 +644,37 @@ Cause
 Fix
    The overdrive bench reads its sense gates at the operating point of a transient from the powered-up
    state (the light steps at 1 us, as in the trim readings). The rows it had passed are listed again.
+
+Triode overdrive at 3.0 V and 125 C
+-----------------------------------
+
+Symptom
+   Mb of every pair kept 40.7 mV of overdrive at the slow corner and 125 C at full scale (ovd bench
+   from the operating point), against 150 mV.
+Cause
+   At 3.0 V, Va meets the rail (2.996 V). Vx at 1.577 V and VT(Vx) at 0.918 V leave Ma 0.50 V of
+   overdrive, and with the low mobility there a w=10u, l=40u pair needs Va - Vb = 0.46 V for
+   100 kohm, so Mb keeps 0.04 V.
+Fix
+   The pairs are w=12.65u, l=31.6u (W/L 0.4, still 400 um2), so that Va - Vb is 0.28 V there, and
+   va_ref biases its sense device for 0.53 V of overdrive instead of 0.75 V, so that ga/G stays
+   near 4 where Va does not meet the rail (4.0 at tt and -40 C). The shorter channel also lowers
+   each device's channel lag. The ovd bench on the schematic read 237.8 mV least (slow, 125 C) and
+   338 to 520 mV elsewhere (design run before the sign-off).
+
+Degeneration of the differencing copies
+---------------------------------------
+
+Symptom
+   The OTRA's differencing copies matched to about 0.4% sigma (differencing mismatch, above).
+Cause
+   The 20 um2 rppd degeneration of each supply device and its copy mismatched by about 0.34% sigma.
+Fix
+   320 um2 (w=8u, l=40u) in the supply degeneration and 192 um2 in the mirror's. Over 10 samples at
+   tt the code-16 transimpedance spread fell from 16.2 to 6.08 kohm sigma (86.0 to 105.5 kohm,
+   testmode bench, design run), but the trim procedure still refused 4 of 10 samples at tt, whose
+   code-24 injected reading clipped at 0.05 V (trim bench with mismatch, design run on the drawn
+   cells before the wide mirror). The row stays open.
 
 Rows still open and their attempts
 ----------------------------------

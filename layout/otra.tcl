@@ -565,11 +565,6 @@ cap cc 0 $band
 cap_top cc out left 3
 cap_bottom cc m left -3
 
-set band [band $band cc cd4]
-cap cd4 0 $band
-cap_top cd4 d4 right 3
-cap_bottom cd4 vss left -3
-
 draw_tracks
 
 # ports on the metal3 tracks
