@@ -476,8 +476,8 @@ Cause
    1.106. OUT ends 100 mV below VO1 at code 21, which is the second OTRA's differencing error at
    the full-scale common-mode current (operating points of the trim bench's states, fast, -40 C).
 Fix
-   The differencing mirror and its cascodes are w=80u, l=1u, with 0.6 pF on the mirror diode (next
-   entries). With them and the pairs of W/L 0.4, the trim bench on the schematic read 98.9 to
+   The differencing mirror and its cascodes are w=80u, l=1u (differencing mirror out of
+   saturation, below). With them and the pairs of W/L 0.4, the trim bench on the schematic read 98.9 to
    102.8 kohm over tt, slow and fast at -40, 27 and 125 C, and 100.07 kohm at the fast corner and
    -40 C after a trim to code 23 (design run before the sign-off).
 
@@ -553,8 +553,10 @@ Fix
    First tried on the recompensated cut: at w=80u and l=1u they stay saturated, and OUT sat 2.2 mV
    below VO1 at 10 uA (func, tt) and 2.9 mV below at the slow corner and -40 C (ovd). The wider
    mirror cost the lit loops at the fast corner, -40 C and code 7 their gain margin (0.9 dB), and
-   0.6 pF on the mirror diode brought it back to 4.2 dB. The mirror and the 0.6 pF (xcd4) are now
-   in the OTRA.
+   0.6 pF on the mirror diode brought it back to 4.2 dB. The mirror is now in the OTRA. The 0.6 pF
+   was taken out again: with this OTRA's 0.22 pF and 5 kohm compensation it cut the replica loop
+   from 60.2 to 14.2 degrees and the PD loop from 31.2 to -39.5 degrees (loop bench on the schematic,
+   tt, -40 C, 10 uA, zero code 7, design runs).
 
 Zero-code change kicking the second OTRA
 ----------------------------------------
