@@ -399,14 +399,15 @@ STEP_READ = 10e-6
 
 
 def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, title="visoran readings",
-                rshunt="100meg", shared=False, extra=""):
+                rshunt="100meg", shared=False, extra="", names=None):
     """Probe voltages of pin-state pairs, each a dark state and the lit or injected state at its code.
 
     A lit state's operating point takes OUT or ATB to the end of its range, where Newton can fail
     from the power-up state, so each pair is one transient from the dark operating point: the
     light and the lines step at 1 us, and each state is averaged over the microsecond before
     its end. The photodiode has no diffusion lag here. The values print as PROBE_K for state K.
-    extra is bench circuitry that goes into each deck beside the macro.
+    extra is bench circuitry that goes into each deck beside the macro, and names maps a probe to
+    the name that its values print under, in place of its last part.
     """
     values = {}
     for number, (dark, lit) in enumerate(pairs):
@@ -418,7 +419,7 @@ def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, t
         for index, (start, end) in ((2 * number, (STEP_AT - 0.5e-6, STEP_AT)),
                                     (2 * number + 1, (stop - 1e-6, stop))):
             for probe in probes:
-                label = f"{probe.split('.')[-1]}_{index}"
+                label = f"{(names or {}).get(probe, probe.split('.')[-1])}_{index}"
                 labels.append(label)
                 control += [f"meas tran {label} avg v({probe}) from={start:.9g} to={end:.9g}",
                             f'echo "{label} = $&{label}"']

@@ -4,15 +4,17 @@ from benches import fft, sim
 
 SETTLE_PERIODS = 2
 LIGHT = 5e-6
+# the record runs one print step past its last whole period, so that the DFT window fits
+STEP = 20e-9
 
 
 def main():
     corner = sim.Corner()
     params = {"trim": 16, "zcode": 0, "test": 0, "iph": LIGHT}
     start = SETTLE_PERIODS / fft.F0_HZ
-    stop = start + fft.PERIODS / fft.F0_HZ
+    stop = start + fft.PERIODS / fft.F0_HZ + STEP
     control = "\n".join(["save v(out)",
-                         f"tran 20n {stop:.9g} {start:.9g} 20n",
+                         f"tran {STEP:.9g} {stop:.9g} {start:.9g} {STEP:.9g}",
                          "meas tran out_max max v(out)",
                          "meas tran out_min min v(out)",
                          "let out_peak_v = (out_max - out_min) / 2",

@@ -119,7 +119,8 @@ Findings of the first review
    * - R14
      - Pair mismatch needs about 400 um2 a device.
      - serious
-     - 10 um by 40 um devices, their capacitance counted.
+     - 400 um2 devices (12.65 um by 31.6 um since the overdrive fix; 10 um by 40 um before), their
+       capacitance counted.
      - Row zt_trimmed_mismatch, 10 samples at tt trimmed at 27 C and read at -40, 27 and 125 C
        (trim bench): 95.5 to 115.5 kohm in 8 samples, and the trim procedure refuses the other two
        (listed). The pairs are not the cause: the OTRA's differencing copies match to about 0.4%
