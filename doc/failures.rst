@@ -684,8 +684,12 @@ Rows still open and their attempts
 Each row below is listed in signoff/pending with its best figure. The attempts are the entries
 above and the sign-off runs of each revision. The first cut is the revision whose OTRA, pairs and
 tuning loop were first run at every corner, the second revision added the full-scale trim reading,
-Vx at 1.40 V and the dummy on OTRA1's n input, and the recompensated cut is the separate cut
-described in the entries above, which was run bench by bench and not signed off whole.
+Vx at 1.40 V and the dummy on OTRA1's n input, the recompensated cut is the separate cut described
+in the entries above, which was run bench by bench and not signed off whole, and the drawn revision
+is this one: the proportional-derivative stage's cells drawn and extracted, the pairs at W/L 0.4,
+the wide differencing mirror and the larger degeneration resistors. Its figures come from the
+bench runs made before its sign-off. zt_trimmed, open through the first three, is met in the drawn
+revision (99.3 to 101.5 kohm).
 
 .. list-table::
    :header-rows: 1
@@ -694,49 +698,45 @@ described in the entries above, which was run bench by bench and not signed off 
    * - Row
      - Best figure
      - Attempts
-   * - zt_trimmed
-     - 98.8 to 105.05 kohm (trim, second revision's sign-off run)
-     - 1. First cut, trim from 5 uA readings: 112 to 122 kohm. 2. Full 10 uA readings and Vx at
-       1.40 V: 98.8 to 102.2 kohm, and 105.05 kohm at the fast corner and -40 C, from the second
-       OTRA's differencing mirror out of saturation. 3. A w=80u, l=1u mirror on the recompensated
-       cut kept OUT within 2.2 mV of VO1 at tt and 2.9 mV at the slow corner and -40 C; the trim
-       bench was not run on that cut.
    * - zt_trimmed_mismatch
-     - 96.8 to 104.9 kohm in 8 of 10 samples (trim, sign-off run)
-     - 1. Sign-off run of the second revision, the only one. No cell change has been tried against
-       it yet: the OTRA's differencing copies need about 60 times their area to reach the budget's
-       0.05% sigma, or another differencing scheme.
+     - 96.8 to 104.9 kohm in 8 of 10 samples (trim, second revision's sign-off run)
+     - 1. Second revision: 8 samples within 96.8 to 104.9 kohm, 2 refused. 2. Drawn revision, with
+       320 um2 degeneration: 97.7 to 107.4 kohm in 6 samples, 4 refused, because ga/G rose to 3.6 at
+       -40 C with the pairs of W/L 0.4. The OTRA's differencing copies need about 60 times their
+       area to reach the budget's 0.05% sigma, or another differencing scheme.
    * - zero_position
-     - -29.2% at the slow corner, code 1 (zero, sign-off run)
-     - 1. First cut: -25.2% at the slow corner. 2. Second revision: -29.2%, read through the PD
-       loop's peaking; the phase puts the zero near -10%. No attempt has aimed at this row alone,
-       because it follows pm_pd.
+     - -24.3 to -29.1% at the slow corner, tt and fast met (zero, drawn revision)
+     - 1. First cut: -25.2% at the slow corner. 2. Second revision: -29.2%. 3. Drawn revision: tt
+       and fast within -13.4 to +4.3%, the slow corner -24.3 to -29.1% at every code, where the
+       drawn stage alone reads -13.2%; the difference is not found yet.
    * - noise_in
-     - 19.90 nA at the slow corner and 125 C (noise, sign-off run)
+     - 19.90 nA at the slow corner and 125 C (noise, second revision's sign-off run)
      - 1. First cut: 19.30 nA on a grid that stopped short of 5 MHz, 20.39 nA to 5 MHz. 2. Lean
        degenerated input: 5.7 nA at tt but oscillating in the dark, and 13.7 nA at the slow corner
        and 125 C with 8 uA in the supply devices, unstable at zero code 7. 3. Recompensated cut:
-       24.7 nA, because its loops need the standing current.
+       24.7 nA, because its loops need the standing current. The drawn revision reads 21.18 nA.
    * - pm_tia, pm_pd
-     - 8.55 and -26.7 degrees (loop, sign-off run)
+     - 21.8 and 18.9 degrees (loop, drawn revision)
      - 1. First cut: 15.1 and 12.0 degrees least with eight-segment pairs. 2. Dummies on the n
        inputs and the recompensated tuning loop: 8.55 and -26.7 degrees. 3. Recompensated OTRA:
        56.2 to 87.0 degrees in the five runs made, with 2.4 to 3.2 MHz of bandwidth against 5 MHz.
-       The pairs' channel lag leaves no crossover that meets both rows (bandwidth against loop
-       margin).
+       4. Drawn revision: 21.8 and 18.9 degrees, 18 and 16 of 48 runs under 55. The pairs' channel
+       lag leaves no crossover that meets both rows (bandwidth against loop margin).
    * - pm_replica
-     - 51.7 degrees (loop, sign-off run)
+     - 50.2 degrees, 1 of 48 runs under 55 (loop, drawn revision)
      - 1. First cut: 54.8 degrees at the slow corner and -40 C before 9.6 pF on Va. 2. Second
        revision: 51.7 degrees at the fast corner, -40 C. 3. Recompensated OTRA: 55 degrees or more in
-       the runs made.
+       the runs made. 4. Drawn revision: 50.2 degrees at the slow corner, -40 C, dark, code 7.
    * - pm_tune
-     - 42.4 degrees (loop, sign-off run)
+     - 47.6 degrees, 5 of 48 runs under 55 (loop, drawn revision)
      - 1. First cut: 44 degrees at 0.97 MHz at tt. 2. W/L 0.2 input pair with 6 pF: 64.7 to 75.8
        degrees on its own, 42.4 degrees in the macro where the PD loop is unstable. 3. Low-offset OTA
        with 13 pF and 8.4 kohm: 55.2 to 70.0 degrees, 46.9 degrees at the slow corner, -40 C,
-       10 uA and code 7 with the first-cut OTRA.
+       10 uA and code 7 with the first-cut OTRA. 4. Drawn revision: 47.6 degrees at the slow corner,
+       -40 C, 10 uA, code 7.
    * - zero_step
-     - 26.2 mV at the slow corner, 855 and 1696 mV at tt and fast (zero_step, sign-off run)
+     - 41.2 mV at the slow corner, 70.5 and 780 mV at tt and fast (zero_step, drawn revision)
      - 1. First cut: 55.6 mV at tt. 2. A full dummy array on OTRA2's n input: 0.89 to 2.49 V of
        ringing, and removed. 3. nMOS switch dummies on n and per-pair gate capacitors on the
-       recompensated cut: 20.4 mV at tt, and the fast corner's operating point failed.
+       recompensated cut: 20.4 mV at tt, and the fast corner's operating point failed. 4. Drawn
+       revision: 70.5 mV at tt, 780 mV at the fast corner.
