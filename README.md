@@ -28,57 +28,53 @@ reference through a test mode.
 
 ## Results
 
-Every figure is a schematic figure: a transistor-level ngspice run of the cells in cells/ with
-junction areas and estimated wire loads, from the whole sign-off run of this revision (`signoff run`
-in CI, 2854 s on 8 cores), at its corners (tt: 3.3 V, 27 C; slow: ss, 3.0 V, rppd and cmim at wcs;
-fast: ff, 3.6 V, bcs; each at -40 and 125 C where the row asks). No figure comes from an extracted
-layout or from the model. Rows still open are listed in signoff/pending.
+The proportional-derivative stage's leaf cells (the OTRA, the triode pair and the zero array) are
+drawn in Magic (layout/, doc/layout.rst), and every bench simulates their extracted netlists, so the
+three OTRAs and every pair are extracted; the tuning loop's other cells, the bias, the injector and
+the control side are schematics with junction areas and estimated wire loads. No figure comes from
+the model. The figures below come from the bench runs made on this revision before its sign-off
+(`signoff sim` of each bench, at its corners: tt, 3.3 V, 27 C; slow, ss, 3.0 V, -40 C, rppd and cmim
+at wcs; fast, ff, 3.6 V, 125 C, bcs; each at -40 and 125 C where the row asks). CI's sign-off run
+reruns them all. Rows still open are listed in signoff/pending.
 
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
-| whole receiver at tt: transimpedance | 90 to 110 kohm | 101.97 kohm | func, tt | met |
-| whole receiver: output swing | 0.8 to 1.2 V | 0.925 to 1.123 V | func, fast and slow | met |
-| DC transimpedance after trim | 96 to 104 kohm | 98.8 to 105.1 kohm | trim, fast -40 C highest | open |
-| untrimmed transimpedance (stretch) | 80 to 120 kohm | 91.8 to 112.3 kohm | trim, slow -40 C highest | printed |
-| test-mode against bench source | within 1.5% | -0.59 to +0.06% | testmode, 30 mismatch samples | met |
-| lead zero against nominal, codes 1 to 7 | within 15% | -29.2 to +17.3% | zero, slow code 1 lowest | open |
-| -3 dB bandwidth, zero off | 5 MHz or more | 7.92 to 16.1 MHz | ac, slow 125 C lowest | met |
-| input-referred noise, 10 kHz to 5 MHz | 8 nA rms or less | 19.90 nA rms | noise, slow 125 C | open |
-| least triode overdrive at full scale | 150 mV or more | 341.7 mV | ovd, slow -40 C, PD input pair | met |
-| VDD current, dark, code 16 | 1.5 mA or less | 1.186 mA | idd, tt | met |
-| phase margin, first OTRA | 55 degrees or more | 8.6 degrees least | loop, fast 125 C, test mode, code 7 | open |
-| phase margin, second OTRA | 55 degrees or more | -26.7 degrees least | loop, fast 125 C, 10 uA, code 7 | open |
-| phase margin, replica OTRA | 55 degrees or more | 51.7 degrees least | loop, fast -40 C, 10 uA, code 7 | open |
-| phase margin, tuning loop | 55 degrees or more | 42.4 degrees least | loop, slow -40 C, 10 uA, code 7 | open |
-| Vb settling from a supply ramp | 20 us or less | 8.65 to 12.46 us | startup, tt 125 C highest | met |
-| THD at 0.5 V peak, 100 kHz (stretch) | -46 dBc or less | -31.7 to -27.0 dBc | thd, tt | printed |
+| whole receiver at tt: transimpedance | 90 to 110 kohm | 99.74 kohm | func, tt | met |
+| whole receiver: output swing | 0.8 to 1.2 V | 0.918 to 1.102 V | func, fast and slow | met |
+| DC transimpedance after trim | 96 to 104 kohm | 99.28 to 101.45 kohm | trim, every corner at -40, 27, 125 C | met |
+| untrimmed transimpedance (stretch) | 80 to 120 kohm | 90.0 to 111.5 kohm | trim, slow 125 C highest | printed |
+| test-mode against bench source | within 1.5% | -0.33 to -0.06% | testmode, 30 mismatch samples | met |
+| lead zero against nominal, codes 1 to 7 | within 15% | -29.1 to +4.3% | zero, slow lowest | open |
+| -3 dB bandwidth, zero off | 5 MHz or more | 8.06 to 14.05 MHz | ac, slow -40 C lowest | met |
+| input-referred noise, 10 kHz to 5 MHz | 8 nA rms or less | 21.18 nA rms | noise, slow 125 C | open |
+| least triode overdrive at full scale | 150 mV or more | 216.8 mV | ovd, slow 125 C, first pair | met |
+| VDD current, dark, code 16 | 1.5 mA or less | 1.247 mA | idd, tt | met |
+| phase margin, first OTRA | 55 degrees or more | 21.8 degrees least | loop, slow -40 C, dark, code 7 | open |
+| phase margin, second OTRA | 55 degrees or more | 18.9 degrees least | loop, fast 125 C, dark, code 0 | open |
+| phase margin, replica OTRA | 55 degrees or more | 50.2 degrees least | loop, slow -40 C, dark, code 7 | open |
+| phase margin, tuning loop | 55 degrees or more | 47.6 degrees least | loop, slow -40 C, 10 uA, code 7 | open |
+| Vb settling from a supply ramp | 20 us or less | 8.52 to 11.92 us | startup, slow 125 C highest | met |
+| THD at 0.5 V peak, 100 kHz (stretch) | -46 dBc or less | -38.1 to -29.3 dBc | thd, slow highest | printed |
 
-Rows of the project's own, in signoff/visoran.toml:
+Rows of the project's own, in signoff/visoran.toml and signoff/pd_stage.toml:
 
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
-| trimmed transimpedance of 10 mismatch samples at -40, 27 and 125 C | 96 to 104 kohm | 96.8 to 104.9 kohm in 8 samples, 2 refused by the trim procedure | trim, tt | open |
-| zero-code step, 0 to 7 in the dark | 20 mV or less | 26.2 to 1696 mV | zero_step, slow and fast | open |
-| Va above Vb after the VDD ramp | 0 mV or more | 1.21 mV least | startup, slow -40 C | met |
+| trimmed transimpedance of 10 mismatch samples at -40, 27 and 125 C | 96 to 104 kohm | 97.7 to 107.4 kohm in 6 samples, 4 refused by the trim procedure | trim, tt | open |
+| zero-code step, 0 to 7 in the dark | 20 mV or less | 41.2 to 780 mV | zero_step, slow and fast | open |
+| Va above Vb after the VDD ramp | 0 mV or more | 1.39 mV least | startup, slow -40 C | met |
 | IREF pin, with IREF ahead of or after VDD | 1.1 V or less | 1.055 V most | startup, slow -40 C | met |
-| IN, OUT and ATB with IREF ahead of VDD | -50 mV or more | -0.119 mV least | startup, fast -40 C | met |
-| IREF pin at 10 uA | 1.1 V or less | 0.900 to 1.051 V | ctrl_block, slow -40 C highest | met |
-| injected current against 10 uA | within 0.4% | -0.107 to -0.089% | ctrl_block, every corner at -40, 27 and 125 C | met |
-| same, 10 mismatch samples | within 0.4% | -0.203 to +0.008% | ctrl_block, tt | met |
-| injected current, 100 Mohm against 1 Gohm shunt | 0.2% or less | 0.086 to 0.095% | ctrl_block | met |
-| ATB tap on-resistance | 5 kohm or more | 5.60 kohm least | ctrl_block, fast -40 C | met |
-| IREF clamp leakage at 1.1 V | 1 nA or less | 0.077 nA most | ctrl_block, fast 125 C | met |
-| trim code through rx_ctrl and the shifters | 21 | 21 | ctrl_block, every run | met |
+| lead zero of the drawn stage at code 4, pairs at 100 kohm | within 15% | -13.2% least | stage (pd_stage.toml), slow | met |
 
-The 7.9 MHz bandwidth comes with loops of little margin: the ac bench read 23 dB of peaking at tt
-and 125 C in a run of this revision's cells. A recompensated OTRA, per-pair gate capacitors and a
-low-offset tuning OTA met every loop row in the runs made on them, at 2.4 MHz of bandwidth, and were
-not taken because their power-up transients would carry the sign-off past CI's limit
-(doc/failures.rst).
+The control block's own rows (IREF pin, injector error and mismatch, shunt, tap, clamp leakage and
+the code path) were met in the previous revision's sign-off run, whose cells this revision leaves
+as they were, and CI runs them again. The drawn stage passes the kit's DRC with no error, netgen LVS
+and capacitance extraction (`signoff run signoff/pd_stage.toml`: SIGNOFF PASS in the runs made), and
+the project's own LU.b and wide-metal script finds no violation in the three cells (`make rules`).
 
-The crossing corners (`make crossings`, once, on these cells) met every ctrl_block row at fast_low
-(ff, 3.0 V, bcs), ff_wcs and ss_bcs at -40, 27 and 125 C, with 10 mismatch samples of the injector at
-each, and the whole receiver swung 0.926, 1.164 and 0.907 V there (func).
+The 8.1 MHz bandwidth comes with loops of little margin: the ac bench read up to 18.3 dB of peaking
+at the fast corner and 125 C. The pairs' channel lag, the trade between bandwidth and margin, and
+the attempts on each open row are in doc/failures.rst.
 
 ## Use
 
@@ -91,6 +87,9 @@ make test       # the tests of the trim procedure and the bench measurements
 ```
 
 `make BENCH CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+`make layout` draws the stage's three cells into build/layout (Magic, then a KLayout step that adds
+the rppd blocking layer), `make rules` runs the project's own LU.b and wide-metal script on them,
+and `make picture` redraws doc/pd_stage_layout.png.
 `make crossings` runs the control block and the whole macro at the corners that the specification's
 ranges allow beyond the sign-off's (benches/crossings.toml).
 
@@ -107,21 +106,26 @@ rx_ctrl once. The command benches take the line levels of each pin state from a 
 rx_ctrl alone and hold them at those levels. Their operating points start from the node voltages of
 a 20 us power-up transient (dark, code 16, nominal devices), which runs once for each corner,
 temperature and supply and is shared by every run that needs it (build/shared_runs, named by a hash
-of the deck). The trim, test-mode and transimpedance readings are operating points, and the zero
-step is a transient from one.
+of the deck). The trim, test-mode, transimpedance and overdrive readings are short transients
+from the dark operating point, the zero step and the distortion record are transients from one, and
+the overdrive bench takes each pair's threshold from a deck of its own at the level the macro
+reached.
 
 ## Sign-off
 
 The project needs `signoff`, which judges the benches against the specification's limits, kept in
-signoff/visoran.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are
-not met yet and parts not built yet are listed with their reasons in signoff/pending, which CI prints.
+signoff/visoran.limits.toml, and the drawn stage against its own configuration, signoff/pd_stage.toml
+(DRC, LVS, extraction, the stage's zero row and two planted faults). Only a run whose last line is
+SIGNOFF PASS is signed off. Rows that are not met yet and parts not built yet are listed with their
+reasons in signoff/pending, which CI prints.
 
 | folder | contents |
 |---|---|
 | cells | one subcircuit a file |
 | benches | ngspice decks, command benches, the bench photodiode |
 | rtl, tb | rx_ctrl and its Icarus bench |
+| layout | the Magic scripts of the drawn cells, the rule script, the layout picture's generator |
 | model | the trim procedure |
-| tests | pytest |
+| tests | pytest, and the planted faults (tests/faults) |
 | signoff | configuration, locked limits, pending list |
-| doc | design review, failure notes |
+| doc | design review, failure notes, layout notes and picture |
