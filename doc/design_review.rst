@@ -84,10 +84,13 @@ Findings of the first review
      - The overdrive rows could not be measured from an extracted netlist.
      - serious
      - A bench-side sense nMOS per pair, its source driven to Vx.
-     - Hand check of the ovd bench: the sense gate sits at 2.1667 V with Vx at 1.2815 V, so VT(Vx)
-       is 0.885 V, in line with the 0.85 to 0.9 V onset that a DC sweep of one 10 um by 40 um device
-       with its source at 1.35 V shows.
-       Vb - Vx - VT = 2.6162 - 1.2815 - 0.885 = 0.450 V, as printed (449 mV).
+     - The first bench read its 25 nA sense diodes at the end of a 28 us transient, before their
+       gates had settled at the slow corner and 125 C, and reported 341.7 mV least where the macro
+       had 40.7 mV (doc/failures.rst). The bench now reads the pair levels at the lit operating point
+       and the thresholds in a deck of its own at those levels: 216.8 mV least, at the slow corner
+       and 125 C, after the pairs went to W/L 0.4 (ovd, bench runs before this revision's sign-off).
+       A lone operating point of one sense device at ss, 125 C and 1.5624 V gives VT(Vx) = 0.918 V,
+       as the bench does.
    * - R10
      - The level shifters float when VDD comes up before VDDD.
      - moderate
