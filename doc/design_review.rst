@@ -118,15 +118,16 @@ Findings of the first review
      - serious
      - Va follows Vx + VT + 0.75 V, large degenerated mirrors, a random budget line.
      - Not run yet: the model that carries this line is not built. The ovd bench prints ga/G at
-       each corner (2.55 at tt).
+       full scale: 1.76 (slow, 125 C) to 3.75 (tt, -40 C), where Va meets no rail at -40 C only at
+       the fast corner (3.64).
    * - R14
      - Pair mismatch needs about 400 um2 a device.
      - serious
      - 400 um2 devices (12.65 um by 31.6 um since the overdrive fix; 10 um by 40 um before), their
        capacitance counted.
      - Row zt_trimmed_mismatch, 10 samples at tt trimmed at 27 C and read at -40, 27 and 125 C
-       (trim bench): 95.5 to 115.5 kohm in 8 samples, and the trim procedure refuses the other two
-       (listed). The pairs are not the cause: the OTRA's differencing copies match to about 0.4%
+       (trim bench, runs before this revision's sign-off): 97.7 to 107.4 kohm in 6 samples, and the
+       trim procedure refuses the other four (listed). The pairs are not the cause: the OTRA's differencing copies match to about 0.4%
        sigma against the 0.05% of the budget.
    * - R15
      - Sign-off cost.
