@@ -118,8 +118,8 @@ Findings of the first review
      - serious
      - Va follows Vx + VT + 0.75 V, large degenerated mirrors, a random budget line.
      - Not run yet: the model that carries this line is not built. The ovd bench prints ga/G at
-       full scale: 1.76 (slow, 125 C) to 3.75 (tt, -40 C), where Va meets no rail at -40 C only at
-       the fast corner (3.64).
+       full scale: 1.76 (slow, 125 C) to 3.75 (tt, -40 C), from the bench runs before this
+       revision's sign-off.
    * - R14
      - Pair mismatch needs about 400 um2 a device.
      - serious
