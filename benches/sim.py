@@ -399,15 +399,14 @@ STEP_READ = 10e-6
 
 
 def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, title="visoran readings",
-                rshunt="100meg", shared=False, extra="", names=None):
+                rshunt="100meg", shared=False, names=None):
     """Probe voltages of pin-state pairs, each a dark state and the lit or injected state at its code.
 
     A lit state's operating point takes OUT or ATB to the end of its range, where Newton can fail
     from the power-up state, so each pair is one transient from the dark operating point: the
     light and the lines step at 1 us, and each state is averaged over the microsecond before
     its end. The photodiode has no diffusion lag here. The values print as PROBE_K for state K.
-    extra is bench circuitry that goes into each deck beside the macro, and names maps a probe to
-    the name that its values print under, in place of its last part.
+    names maps a probe to the name that its values print under, in place of its last part.
     """
     values = {}
     for number, (dark, lit) in enumerate(pairs):
@@ -426,7 +425,7 @@ def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, t
         def attempt(nodesets, number=number, params=params, control=control, before=before, after=after,
                     labels=labels):
             body = nodesets + "\n" + receiver(params, "\n".join(control), diffusion=0, rshunt=rshunt,
-                                               stepped=(before, after, STEP_AT)) + extra
+                                               stepped=(before, after, STEP_AT))
             text = deck(corner, body, temp=temp, supplies=supplies, title=title)
             return (shared_run if shared else run)(corner, f"{name}_{number}", text, labels)
 
