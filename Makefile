@@ -62,3 +62,12 @@ crossings: rtl
 
 pending:
 	@cat signoff/pending
+
+# control logic: the Icarus benches, and rx_ctrl through the stock OpenROAD flow
+# (flow/rx_ctrl.sh alone leaves its run in build/flow)
+.PHONY: logic flow
+logic:
+	signoff sim $(CONFIG) logic
+
+flow:
+	signoff sim $(CONFIG) flow
