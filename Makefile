@@ -6,8 +6,9 @@ MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 BENCHES := trim zero testmode ac noise loop ovd idd func startup thd zero_step ctrl_block
+VENV := build/venv
 
-.PHONY: all rtl macro test signoff crossings pending layout rules picture $(BENCHES)
+.PHONY: all rtl macro test signoff crossings pending layout rules picture runtime $(BENCHES)
 
 all: rtl
 
@@ -49,8 +50,17 @@ picture: layout
 rules: layout
 	$(PYTHON_EXE) -m layout.rules --strict $(DRAWN:%=build/layout/%.gds)
 
-test:
-	$(PYTHON) -m pytest -q tests
+# the tests' own environment, made on first use
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest klayout
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
+
+# ngspice time of each bench of the last sign-off runs
+runtime:
+	$(PYTHON) -m benches.runtime $(wildcard build/signoff/visoran build/signoff/pd_stage)
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -238,6 +238,7 @@ echo "inj_off_v = $&o_inj"
 echo "inj_off_na = $&inj_off_na"
 echo "delay_ns = $&delay_ns"
 echo "skew_ns = $&skew_ns"
+rusage totalcputime
 .endc
 
 .end

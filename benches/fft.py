@@ -87,3 +87,27 @@ def thd_dbc(amplitudes):
     if power <= 0:
         raise RecordError("the record has no harmonics at all, which no circuit gives")
     return 10 * math.log10(power / fundamental ** 2)
+
+
+def main():
+    """Figures of the record that the thd deck wrote in its run folder."""
+    import os
+    import sys
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise RecordError("SIGNOFF_DIR is unset")
+        amplitudes = harmonics(*read_record(Path(folder) / RECORD))
+        print(f"fund_peak_v = {amplitudes[0]:.5f}")
+        print(f"hd2_dbc = {db(amplitudes[1] / amplitudes[0]):.3f}")
+        print(f"hd3_dbc = {db(amplitudes[2] / amplitudes[0]):.3f}")
+        print(f"thd_dbc = {thd_dbc(amplitudes):.3f}")
+    except RecordError as error:
+        print(f"thd: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -88,15 +88,24 @@ def phase_margin(phase):
     return 180.0 + (phase + 270.0) % 360.0 - 270.0
 
 
+def injections(source):
+    """Two sweeps, one driven by the break's voltage source and one by its current source.
+
+    The sources' ac magnitudes are altered in place, because alterparam needs a reset, which
+    expands the whole netlist again for every sweep.
+    """
+    current = "i" + source[1:].replace(".vbrk_", ".ibrk_")
+    return [f"alter @{source}[acmag]=1", SWEEP, f"alter @{source}[acmag]=0",
+            f"alter @{current}[acmag]=1", SWEEP, f"alter @{current}[acmag]=0"]
+
+
+SWEEP = "ac dec 20 10k 300meg"
+
+
 def control(nodes, texts):
     lines = ["op"]
-    steps = []
     for loop in BREAKS:
-        steps.append((loop, 1, 0))
-        steps.append((loop, 0, 1))
-    for loop, vinj, iinj in steps:
-        lines += [f"alterparam vinj_{loop}={vinj}", f"alterparam iinj_{loop}={iinj}", "reset",
-                  "ac dec 20 1k 1g", f"alterparam vinj_{loop}=0", f"alterparam iinj_{loop}=0"]
+        lines += injections(hierarchical(loop, nodes[loop], ports(texts[BREAKS[loop][0]]))[1])
     plot = 1
     for loop in BREAKS:
         node, source = hierarchical(loop, nodes[loop], ports(texts[BREAKS[loop][0]]))

@@ -1,7 +1,5 @@
 """Deck assembly and ngspice runs for the command benches."""
 
-import fcntl
-import hashlib
 import math
 import os
 import re
@@ -17,7 +15,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 OP_FAILURES = ("source stepping failed", "Transient op failed", "could not be simulated", "timestep too small",
                "Timestep too small")
 CHANNEL_SEGMENTS = 8
-SHARED = ROOT / "build" / "shared_runs"
+LEVELS = "benches/levels.spice"
+CPU = re.compile(r"^Total elapsed time \(seconds\) = *([0-9.eE+-]+)", re.M)
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -117,21 +116,16 @@ def channelled(text):
     return re.sub(r"(?im)^(x\S+\s.*\s)mos_pair[ \t]*$", r"\1mos_pair_channel", text)
 
 
-def header(corner, temp=None, supplies=None, nominal=False):
+def header(corner, temp=None, supplies=None):
     """The corner's model lines, with the deck's own temperature and supplies.
 
-    The run's comment and parameter lines are left out, so that runs of one corner at other
-    temperatures or pin states give the same text. nominal drops the mismatch sections, for
-    a state that only seeds operating points.
+    The run's comment and parameter lines are left out, and the deck states its own
+    temperature and supplies.
     """
     lines = []
     for line in corner.header.read_text().splitlines():
-        word = line.strip().lower()
-        if word.startswith(("*", ".temp", ".param")):
+        if line.strip().lower().startswith(("*", ".temp", ".param")):
             continue
-        if nominal:
-            line = re.sub(r"_mismatch\b", "", line)
-            line = re.sub(r"\bseed=\d+\s*", "", line)
         lines.append(line)
     lines.append(f".temp {corner.temp if temp is None else temp:g}")
     values = {"vdd": corner.vdd, "vddd": corner.vddd}
@@ -141,22 +135,24 @@ def header(corner, temp=None, supplies=None, nominal=False):
 
 
 def deck(corner, body, temp=None, supplies=None, title="visoran command bench", parents=None, channel=False,
-         nominal=False):
+         levels=False):
     """A whole deck: the corner's header and cells, the parents and fixtures, then the body.
 
     temp and supplies (a dict such as {"vdd": 3.3, "vddd": 1.2}) override the corner's,
     parents maps a parent's path to text that stands in for it, and channel puts
-    segmented pairs in every parent.
+    segmented pairs in every parent. levels adds the .ic lines that start a transient near
+    the operating point.
     """
-    # the netlist's comment lines name the bench, and would keep benches from sharing a run
-    netlist = "\n".join(line for line in corner.netlist.read_text().splitlines() if not line.startswith("*"))
-    parts = [title, header(corner, temp, supplies, nominal), netlist]
+    netlist = corner.netlist.read_text()
+    parts = [title, header(corner, temp, supplies), netlist]
     parents = parents or {}
     texts = [parents.get(name) or (ROOT / name).read_text() for name in PARENTS]
     if channel:
         parts.append(channel_pair(netlist))
         texts = [channelled(text) for text in texts]
     parts += texts + [(ROOT / name).read_text() for name in FIXTURES]
+    if levels:
+        parts.append((ROOT / LEVELS).read_text())
     parts.append(body)
     parts.append(".end")
     return "\n".join(parts) + "\n"
@@ -201,80 +197,53 @@ def run(corner, name, text, wanted):
     return figures_of(_ngspice(folder, name, text), wanted, folder / f"{name}.log")
 
 
-def shared_folder(corner, name, text):
-    """Run a deck that other runs of the same sign-off build word for word, once, and return its folder.
-
-    The folder is named by the text's hash, and a lock makes the other runs wait for the
-    first. The run's own folder gets a note of where the deck ran.
-    """
-    key = hashlib.sha256(text.encode()).hexdigest()[:24]
-    folder = SHARED / f"{name}_{key}"
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (folder / "done").exists():
-            _ngspice(folder, name, text)
-            (folder / "done").write_text("")
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    (corner.folder / f"{name}.where").write_text(f"{folder}\n")
-    return folder
-
-
-def shared_run(corner, name, text, wanted):
-    """run() for a deck that other runs share word for word."""
-    folder = shared_folder(corner, name, text)
-    return figures_of((folder / f"{name}.log").read_text(), wanted, folder / f"{name}.log")
-
-
 RTL_MODEL = f'.model rx_ctrl_rtl d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rx_ctrl.vvp"]'
 CONTROL_LINES = ("t0", "t1", "t2", "t3", "t4", "zon", "z0", "z1", "z2", "tap", "inj")
 
 
-def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None, stepped=None, light=None):
-    """Body of a deck with the macro on its bench, its controls, and a control block.
+def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None, schedule=None, light=None):
+    """Body of a deck with the macro on its bench and its control lines.
 
-    The controls come from rx_ctrl behind static pins, or, for operating points, from
-    held, the line levels (0 or 1, or parameter expressions) that rx_ctrl gave, or from
-    stepped, a (before, after, time) change of the held levels. light is a transient source
-    function of the light about its operating point, for held lines.
+    held gives the line levels (0 or 1) of one pin state, for an operating point or a
+    transient at that state, and light a transient source function of the light about its
+    operating point. schedule is a list of (time, levels, iph), each pin state from its
+    time on, for a transient that steps the lines and the light together.
     """
     values = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
-    values.update(params)
-    if held is not None:
-        # operating points, and transients from them, keep the supplies
-        sources = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}", ("vlight light 0 dc {iph} " + (light or "")).strip()]
-    elif stepped is None:
-        sources = ["vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})",
-                   "vddd vddd 0 dc {vddd} pwl(0 0 1u 0 2u {vddd})",
-                   "vlight light 0 dc {iph} pwl(0 0 5u 0 6u {iph})"]
-    else:
-        # a transient from the operating point keeps the supplies, and steps the light with the lines
-        before, after, time = stepped
-        lit = values.get("iph_after", values["iph"])
-        sources = ["vdd vdd 0 dc {vdd}", "vddd vddd 0 dc {vddd}",
-                   f"vlight light 0 dc {{iph}} pwl(0 {{iph}} {time:.9g} {{iph}} {time + 50e-9:.9g} {lit})"]
+    values.update({key: value for key, value in params.items() if key in values})
     lines = [".param " + " ".join(f"{key}={value}" for key, value in values.items()),
-             ".option method=gear reltol=1e-4"] + sources + [
-             # the macro comes first, so that a mismatch sample draws the same devices in every deck
-             "xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) + " receiver_bench"
-             f" test={{test}} diffusion={diffusion} acmag={acmag} rshunt={rshunt}"]
-    if stepped is not None:
-        lines.append("xctl " + " ".join(CONTROL_LINES) + " vddd 0 stepped_lines " +
-                     " ".join(f"b_{line}={before[line]} a_{line}={after[line]}" for line in CONTROL_LINES) +
-                     f" at={time:.9g}")
-    elif held is not None:
+             ".option method=gear reltol=1e-4",
+             "vdd vdd 0 dc {vdd}",
+             "vddd vddd 0 dc {vddd}"]
+    if schedule is None:
+        lines.append(("vlight light 0 dc {iph} " + (light or "")).strip())
+    else:
+        lines.append(f"vlight light 0 dc {schedule[0][2]:g} " + _steps([(time, iph) for time, _, iph in schedule]))
+    # the macro comes first, so that a mismatch sample draws the same devices in every deck
+    lines.append("xb in out atb vdd 0 vddd light " + " ".join(CONTROL_LINES) + " receiver_bench"
+                 f" test={{test}} diffusion={diffusion} acmag={acmag} rshunt={rshunt}")
+    if schedule is None:
         lines.append("xctl " + " ".join(CONTROL_LINES) + " vddd 0 held_lines " +
                      " ".join(f"b_{line}={held[line]}" for line in CONTROL_LINES))
     else:
-        lines += [RTL_MODEL,
-                  "xctl " + " ".join(CONTROL_LINES) + " vddd 0 static_controls"
-                  " trim={trim} zcode={zcode} test={test} start=2u"]
-    lines += [".control", control.strip(), ".endc"]
+        for line in CONTROL_LINES:
+            points = [(time, levels[line]) for time, levels, _ in schedule]
+            lines += [f"vline_{line} level_{line} 0 dc {points[0][1]} {_steps(points)}",
+                      f"xline_{line} {line} level_{line} vddd 0 tester_pin"]
+    lines += [".control", control.strip(), "rusage totalcputime", ".endc"]
     return "\n".join(lines)
 
 
+def _steps(points, edge=1e-9):
+    """A pwl source that holds each value from its time on and moves to the next within edge."""
+    pairs = [(0.0, points[0][1])]
+    for time, value in points[1:]:
+        pairs += [(time, pairs[-1][1]), (time + edge, value)]
+    return "pwl(" + " ".join(f"{time:.9g} {value:g}" for time, value in pairs) + ")"
+
+
 class State:
-    """A powered-up state: .nodeset lines for the analog nodes, and the control line levels."""
+    """An operating point's .nodeset lines, and the control line levels of its pin state."""
 
     def __init__(self, nodesets, lines):
         self.nodesets = nodesets
@@ -294,44 +263,58 @@ def line_levels(values, vddd):
     return levels
 
 
-# Nodes set by the control lines get no .nodeset: a level-shifter latch held at its old state
-# while its input has flipped leaves Newton nowhere to go, and so does a switch tree or the
-# tap whose code has changed.
-CONTROLLED = re.compile(r"^(atb|xb\.xdut\.(xls_\w+\..*|c_\w+|t[0-4]b?|zonb?|z[0-2]b?|tenb?|ienb?"
-                        r"|xinj\.[st]|xtune\.xref\..*|xpd\.xzero\..*))$")
+# the macro sits near its levels after about 12 us and within 0.3 mV of Vb after 20 us
+SETTLE = 20e-6
+SETTLE_STEP = 100e-9
+# zero codes and light make a start from the levels ring, so a run starts at BASE with its
+# own trim code and takes its own pin state at SWITCH
+BASE = {"zcode": 0, "test": 0, "iph": 0.0}
+SWITCH = 12e-6
 
 
-def power_up(corner, temp=None, supplies=None, nominal=True):
-    """.nodeset lines of the macro powered up dark at code 16, nominal devices.
+def settle(corner, params, lines, base_lines=None, temp=None, supplies=None, name="settle"):
+    """.nodeset lines of the run's own macro at a pin state, from a transient that starts at the levels.
 
-    The whole macro has no operating point that Newton finds from zero, so every operating
-    point starts from the state that a 20 us power-up transient reaches. The transient is
-    shared by every run at the same corner, temperature and supplies, samples included.
-    nominal=False powers up the run's own devices, mismatch included.
+    Newton finds no operating point of the whole macro from the levels alone, so the run
+    settles its own devices at its own temperature and supplies first. base_lines are the
+    line levels of the BASE state, which holds until SWITCH.
     """
-    params = {"trim": 16, "zcode": 0, "test": 0, "iph": 0.0}
-    control = "\n".join(["tran 10n 20u 19.95u 10n", "set wr_singlescale", "set wr_vecnames",
-                          "wrdata settle.txt all"])
-    text = deck(corner, receiver(params, control), temp=temp, supplies=supplies, title="visoran power-up",
-                nominal=nominal)
-    folder = shared_folder(corner, "settle", text)
-    rows = [line.split() for line in (folder / "settle.txt").read_text().splitlines() if line.strip()]
+    control = "\n".join([f"tran 10n {SETTLE:.9g} {SETTLE - SETTLE_STEP:.9g} {SETTLE_STEP:.9g} uic",
+                          "set wr_singlescale", "set wr_vecnames", "wrdata state.txt all"])
+    if base_lines is None:
+        body = receiver(params, control, held=lines)
+    else:
+        schedule = [(0.0, base_lines, 0.0), (SWITCH, lines, float(params.get("iph", 0.0)))]
+        body = receiver(params, control, schedule=schedule)
+    text = deck(corner, body, temp=temp, supplies=supplies, title="visoran settle", levels=True)
+    folder = corner.folder / name
+    _ngspice(folder, name, text)
+    return nodesets_of(folder / "state.txt")
+
+
+def nodesets_of(path):
+    """.nodeset lines of every node voltage in the last row of a wrdata record."""
+    if not path.is_file():
+        raise SimError(f"no state record {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(rows) < 2:
-        raise SimError(f"{folder} wrote no state")
+        raise SimError(f"{path} holds no state")
     names, last = rows[0], rows[-1]
     if len(names) != len(last):
-        raise SimError(f"{folder} wrote a garbled state")
-    values = {node: float(value) for node, value in zip(names, last)}
+        raise SimError(f"{path} holds a garbled state")
+    try:
+        values = {node: float(value) for node, value in zip(names, last)}
+    except ValueError:
+        raise SimError(f"{path} holds a value that is not a number") from None
     lines = [f".nodeset v({node})={value:.6g}" for node, value in values.items()
-             if node != "time" and "#" not in node and not node.startswith("xctl.") and node not in CONTROL_LINES
-             and not CONTROLLED.match(node)]
-    if not any(line.startswith(".nodeset v(xb.xdut.vb)") for line in lines):
-        raise SimError(f"{folder} state has no Vb")
+             if node != "time" and "#" not in node and math.isfinite(value)]
+    if not any(line.startswith(".nodeset v(xb.xdut.vb)=") for line in lines):
+        raise SimError(f"{path} state has no Vb")
     return "\n".join(lines)
 
 
-def decode(corner, states):
-    """The control-line levels that rx_ctrl gives for each pin state, from one logic transient.
+def decode(corner, states, name="decode"):
+    """The control-line levels that rx_ctrl gives for each pin state, from a logic transient of its own.
 
     Each state is loaded by a clock 1 us after the one before, and its lines are read
     just before the next.
@@ -362,75 +345,68 @@ def decode(corner, states):
         for line in CONTROL_LINES + ("vddd",):
             control += [f"meas tran {line}_{index} find v({line}) at={time:.9g}",
                         f'echo "{line}_{index} = $&{line}_{index}"']
-    control.append(".endc")
+    control += ["rusage totalcputime", ".endc"]
     wanted = [f"{line}_{index}" for index in range(len(states)) for line in CONTROL_LINES + ("vddd",)]
-    text = "visoran control decode\n" + header(corner, temp=27, nominal=True) + "\n" + \
+    text = "visoran control decode\n" + header(corner, temp=27) + "\n" + \
         (ROOT / "benches/controls.spice").read_text() + "\n".join(lines + control) + "\n.end\n"
-    figures = shared_run(corner, "decode", text, wanted)
+    figures = run(corner, name, text, wanted)
     return [line_levels({line: figures[f"{line}_{index}"] for line in CONTROL_LINES},
                         figures[f"vddd_{index}"]) for index in range(len(states))]
 
 
-def seeded(corner, attempt, temp=None, supplies=None):
-    """attempt(nodesets) from the nominal power-up, and once more from the run's own.
-
-    A mismatch sample's operating point can lie out of reach of the nominal state (one of 20
-    test-mode samples at the slow corner), so a failed attempt is repeated from a power-up of
-    the sample itself. A run without mismatch has no other state to try.
-    """
-    try:
-        return attempt(power_up(corner, temp, supplies))
-    except SimError as error:
-        if header(corner, temp, supplies) == header(corner, temp, supplies, nominal=True):
-            raise
-        print(f"note: {error}; repeated from the run's own power-up", file=sys.stderr)
-        return attempt(power_up(corner, temp, supplies, nominal=False))
-
-
 def settled(corner, params, attempt, temp=None, supplies=None):
-    """attempt(State) for one pin state: its control lines, and a power-up that reaches its point."""
-    lines = decode(corner, [params])[0]
-    return seeded(corner, lambda nodesets: attempt(State(nodesets, lines)), temp, supplies)
+    """attempt(State) for one pin state: its control lines, and the run's own settled state at it."""
+    base = dict(params, **BASE)
+    if all(float(base[key]) == float(params.get(key, base[key])) for key in BASE):
+        lines = decode(corner, [params])[0]
+        return attempt(State(settle(corner, params, lines, temp=temp, supplies=supplies), lines))
+    base_lines, lines = decode(corner, [base, params])
+    return attempt(State(settle(corner, params, lines, base_lines, temp, supplies), lines))
 
 
-STEP_AT = 1e-6
-# the light moves the pairs' channels under their gates, and Vb takes about 8 us to recover to 0.01%
-STEP_READ = 10e-6
+# a light step moves the pairs' channels under their gates, and Vb takes about 8 us to
+# recover to 0.01%; a code change moves Vb by up to 40 mV and takes twice that
+HOLD = 10e-6
+CODE_HOLD = 20e-6
+READ = 0.5e-6
 
 
-def step_points(corner, pairs, probes, name="steps", temp=None, supplies=None, title="visoran readings",
-                rshunt="100meg", shared=False, names=None):
-    """Probe voltages of pin-state pairs, each a dark state and the lit or injected state at its code.
+def step_points(corner, states, probes, name="steps", temp=None, supplies=None, title="visoran readings",
+                rshunt="100meg", names=None):
+    """Probe voltages of a sequence of pin states in one transient from the levels.
 
-    A lit state's operating point takes OUT or ATB to the end of its range, where Newton can fail
-    from the power-up state, so each pair is one transient from the dark operating point: the
-    light and the lines step at 1 us, and each state is averaged over the microsecond before
-    its end. The photodiode has no diffusion lag here. The values print as PROBE_K for state K.
-    names maps a probe to the name that its values print under, in place of its last part.
+    The first state settles for SETTLE, and each later one holds for HOLD, or CODE_HOLD when
+    its trim code differs from the one before. Each state is averaged over the READ before
+    its end, and prints as PROBE_K for state K. names maps a probe to the name that its
+    values print under, in place of its last part. The photodiode has no diffusion lag here.
     """
-    values = {}
-    for number, (dark, lit) in enumerate(pairs):
-        before, after = decode(corner, [dark, lit])
-        params = dict(dark, iph_after=lit.get("iph", 0.0))
-        stop = STEP_AT + STEP_READ + 1e-6
-        control = [f"tran 10n {stop:.9g} 0 10n"]
-        labels = []
-        for index, (start, end) in ((2 * number, (STEP_AT - 0.5e-6, STEP_AT)),
-                                    (2 * number + 1, (stop - 1e-6, stop))):
-            for probe in probes:
-                label = f"{(names or {}).get(probe, probe.split('.')[-1])}_{index}"
-                labels.append(label)
-                control += [f"meas tran {label} avg v({probe}) from={start:.9g} to={end:.9g}",
-                            f'echo "{label} = $&{label}"']
-        def attempt(nodesets, number=number, params=params, control=control, before=before, after=after,
-                    labels=labels):
-            body = nodesets + "\n" + receiver(params, "\n".join(control), diffusion=0, rshunt=rshunt,
-                                               stepped=(before, after, STEP_AT))
-            text = deck(corner, body, temp=temp, supplies=supplies, title=title)
-            return (shared_run if shared else run)(corner, f"{name}_{number}", text, labels)
-
-        values.update(seeded(corner, attempt, temp, supplies))
-    return values
+    levels = decode(corner, states, name=f"{name}_decode")
+    schedule = []
+    ends = []
+    time = 0.0
+    for index, state in enumerate(states):
+        if index == 0:
+            hold = SETTLE
+        elif int(state.get("trim", 16)) != int(states[index - 1].get("trim", 16)):
+            hold = CODE_HOLD
+        else:
+            hold = HOLD
+        schedule.append((time, levels[index], float(state.get("iph", 0.0))))
+        time += hold
+        ends.append(time)
+    control = ["save " + " ".join(f"v({probe})" for probe in probes),
+               f"tran 10n {ends[-1]:.9g} 0 {SETTLE_STEP:.9g} uic"]
+    labels = []
+    for index, end in enumerate(ends):
+        for probe in probes:
+            label = f"{(names or {}).get(probe, probe.split('.')[-1])}_{index}"
+            labels.append(label)
+            control += [f"meas tran {label} avg v({probe}) from={end - READ:.9g} to={end:.9g}",
+                        f'echo "{label} = $&{label}"']
+    params = dict(states[0])
+    body = receiver(params, "\n".join(control), diffusion=0, rshunt=rshunt, schedule=schedule)
+    text = deck(corner, body, temp=temp, supplies=supplies, title=title, levels=True)
+    return run(corner, name, text, labels)
 
 
 def echo(*names):

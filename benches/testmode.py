@@ -6,13 +6,13 @@ IINJ = 10e-6
 
 
 # normal mode dark and at 10 uA, then test mode dark (zsel[0] high) and injected
-PAIRS = [({"trim": 16}, {"trim": 16, "iph": IINJ}),
-         ({"trim": 16, "test": 1, "zcode": 1}, {"trim": 16, "test": 1, "zcode": 0})]
+STATES = [{"trim": 16}, {"trim": 16, "iph": IINJ}, {"trim": 16, "test": 1, "zcode": 1},
+          {"trim": 16, "test": 1, "zcode": 0}]
 
 
 def readings(corner, shunt):
     """Bench-source and test-mode readings at code 16."""
-    values = sim.step_points(corner, PAIRS, ("out", "atb"), name=f"testmode_{shunt}", title="visoran testmode",
+    values = sim.step_points(corner, STATES, ("out", "atb"), name=f"testmode_{shunt}", title="visoran testmode",
                              rshunt=shunt)
     return {"out_dark": values["out_0"], "out_lit": values["out_1"],
             "atb_dark": values["atb_2"], "atb_inj": values["atb_3"]}

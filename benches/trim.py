@@ -12,22 +12,21 @@ FULL_SCALE = 10e-6
 def readings(corner):
     """Dark and injected ATB readings at codes A and B at 27 C and 3.3 V, as the tester takes them.
 
-    zsel[0] high holds the injector off in test mode. Every run of a corner reads the same
-    points, so they are taken once.
+    zsel[0] high holds the injector off in test mode.
     """
-    pairs = [({"trim": trim.CODE_A, "test": 1, "zcode": 1}, {"trim": trim.CODE_A, "test": 1, "zcode": 0}),
-             ({"trim": trim.CODE_B, "test": 1, "zcode": 1}, {"trim": trim.CODE_B, "test": 1, "zcode": 0})]
-    values = sim.step_points(corner, pairs, ("atb",), name="readings", temp=TRIM_TEMP,
-                             supplies={"vdd": TRIM_VDD, "vddd": TRIM_VDDD}, title="visoran trim readings", shared=True)
+    states = [{"trim": trim.CODE_A, "test": 1, "zcode": 1}, {"trim": trim.CODE_A, "test": 1, "zcode": 0},
+              {"trim": trim.CODE_B, "test": 1, "zcode": 1}, {"trim": trim.CODE_B, "test": 1, "zcode": 0}]
+    values = sim.step_points(corner, states, ("atb",), name="readings", temp=TRIM_TEMP,
+                             supplies={"vdd": TRIM_VDD, "vddd": TRIM_VDDD}, title="visoran trim readings")
     return trim.Readings(dark_a=values["atb_0"], inj_a=values["atb_1"], dark_b=values["atb_2"],
                          inj_b=values["atb_3"], iinj=FULL_SCALE, vdd=TRIM_VDD)
 
 
 def transimpedance(corner, trimmed):
     """Dark and full-scale OUT at the trimmed code, then at mid-scale, at the corner."""
-    pairs = [({"trim": trimmed}, {"trim": trimmed, "iph": FULL_SCALE}),
-             ({"trim": trim.MID_CODE}, {"trim": trim.MID_CODE, "iph": FULL_SCALE})]
-    values = sim.step_points(corner, pairs, ("out",), name="transimpedance", title="visoran transimpedance")
+    states = [{"trim": trimmed}, {"trim": trimmed, "iph": FULL_SCALE},
+              {"trim": trim.MID_CODE}, {"trim": trim.MID_CODE, "iph": FULL_SCALE}]
+    values = sim.step_points(corner, states, ("out",), name="transimpedance", title="visoran transimpedance")
     return ((values["out_0"] - values["out_1"]) / FULL_SCALE / 1e3,
             (values["out_2"] - values["out_3"]) / FULL_SCALE / 1e3)
 

@@ -49,13 +49,7 @@ vbrk_toy fed drv dc 0 ac {vinj_toy}
 ibrk_toy 0 fed dc 0 ac {iinj_toy}
 rload fed 0 1meg
 .control
-alterparam vinj_toy=1
-reset
-ac dec 50 1k 100meg
-alterparam vinj_toy=0
-alterparam iinj_toy=1
-reset
-ac dec 50 1k 100meg
+%s
 %s
 .endc
 .end
@@ -65,7 +59,9 @@ ac dec 50 1k 100meg
 def test_margin_of_a_known_loop(tmp_path):
     assert shutil.which("ngspice"), "ngspice is needed for this test"
     lines = loop.margin("toy", "ac1", "ac2", "fed", "vbrk_toy")
-    (tmp_path / "toy.spice").write_text(TOY % "\n".join(lines))
+    sweeps = loop.injections("vbrk_toy")
+    assert sweeps[0] == "alter @vbrk_toy[acmag]=1" and sweeps[3] == "alter @ibrk_toy[acmag]=1"
+    (tmp_path / "toy.spice").write_text(TOY % ("\n".join(sweeps), "\n".join(lines)))
     result = subprocess.run(["ngspice", "-b", "toy.spice"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith(("phase_", "fu_")))

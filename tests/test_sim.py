@@ -38,88 +38,74 @@ def test_header_takes_the_deck_temperature_and_supplies(tmp_path):
     assert ".param vdd=3.6" in text and ".param vddd=1.2" in text
 
 
-def test_nominal_header_has_no_mismatch(tmp_path):
-    text = sim.header(corner(tmp_path), nominal=True)
-    assert "mismatch" not in text and "seed" not in text
-    assert "mos_tt\n" in text and "method=gear" in text
-
-
 def test_runs_at_other_temperatures_build_the_same_deck(tmp_path):
     cold = sim.deck(corner(tmp_path, "-40"), "vx x 0 1", temp=27)
     (tmp_path / "run").mkdir(exist_ok=True)
     hot = sim.deck(corner(tmp_path, "125"), "vx x 0 1", temp=27)
     assert cold == hot
-    assert "The cells of bench" not in cold
 
 
-@pytest.mark.parametrize("node", ["atb", "xb.xdut.xls_t0.n1", "xb.xdut.t4b", "xb.xdut.ten", "xb.xdut.c_t4n",
-                                  "xb.xdut.xtune.xref.a3", "xb.xdut.xpd.xzero.b1", "xb.xdut.xinj.s"])
-def test_nodes_set_by_the_lines_get_no_nodeset(node):
-    assert sim.CONTROLLED.match(node)
+def test_levels_come_only_with_a_transient_from_them(tmp_path):
+    assert ".ic v(xb.xdut.vb)" not in sim.deck(corner(tmp_path), "vx x 0 1")
+    assert ".ic v(xb.xdut.vb)" in sim.deck(corner(tmp_path), "vx x 0 1", levels=True)
 
 
-@pytest.mark.parametrize("node", ["xb.xdut.vb", "xb.xdut.va", "xb.xdut.vo1", "out", "in", "xb.xdut.xtune.tap",
-                                  "xb.xdut.xinj.vcn", "xb.xdut.xtia.xamp.g1"])
-def test_analog_nodes_keep_their_nodeset(node):
-    assert not sim.CONTROLLED.match(node)
+def state(path, rows):
+    path.write_text("\n".join(" ".join(str(field) for field in row) for row in rows) + "\n")
+    return path
 
 
-def test_a_shared_deck_runs_once(tmp_path, monkeypatch):
-    calls = []
-
-    def fake(folder, name, text):
-        calls.append(folder)
-        (folder / f"{name}.log").write_text("x = 1.5\n")
-        return "x = 1.5\n"
-
-    monkeypatch.setattr(sim, "SHARED", tmp_path / "shared")
-    monkeypatch.setattr(sim, "_ngspice", fake)
-    first = sim.shared_run(corner(tmp_path), "readings", "deck text", ("x",))
-    second = sim.shared_run(corner(tmp_path), "readings", "deck text", ("x",))
-    other = sim.shared_run(corner(tmp_path), "readings", "other deck", ("x",))
-    assert first == second == other == {"x": 1.5}
-    assert len(calls) == 2
-    assert Path(tmp_path / "run" / "readings.where").read_text().strip() == str(calls[1])
+def test_nodesets_take_the_last_row(tmp_path):
+    path = state(tmp_path / "state.txt", [["time", "xb.xdut.vb", "out", "vdd#branch"],
+                                          [1e-6, 2.5, 1.2, -1e-3], [2e-6, 2.6, 1.4, -1e-3]])
+    lines = sim.nodesets_of(path).splitlines()
+    assert lines == [".nodeset v(xb.xdut.vb)=2.6", ".nodeset v(out)=1.4"]
 
 
-def test_a_failed_shared_deck_is_not_kept(tmp_path, monkeypatch):
-    def broken(folder, name, text):
-        raise sim.SimError("ngspice failed")
-
-    monkeypatch.setattr(sim, "SHARED", tmp_path / "shared")
-    monkeypatch.setattr(sim, "_ngspice", broken)
+@pytest.mark.parametrize("rows", [[["time", "xb.xdut.vb"]],
+                                  [["time", "xb.xdut.vb"], [1e-6]],
+                                  [["time", "xb.xdut.vb"], [1e-6, "n/a"]],
+                                  [["time", "out"], [1e-6, 1.4]]])
+def test_a_short_garbled_or_incomplete_state_fails(tmp_path, rows):
     with pytest.raises(sim.SimError):
-        sim.shared_run(corner(tmp_path), "settle", "deck text", ("x",))
-    assert not any((tmp_path / "shared").glob("*/done"))
+        sim.nodesets_of(state(tmp_path / "state.txt", rows))
 
 
-def test_a_sample_is_repeated_from_its_own_power_up(tmp_path, monkeypatch):
-    seeds = []
-    monkeypatch.setattr(sim, "power_up", lambda corner, temp=None, supplies=None, nominal=True:
-                        "nominal" if nominal else "own")
-
-    def attempt(nodesets):
-        seeds.append(nodesets)
-        if nodesets == "nominal":
-            raise sim.SimError("an operating point failed")
-        return {"x": 2.0}
-
-    assert sim.seeded(corner(tmp_path), attempt) == {"x": 2.0}
-    assert seeds == ["nominal", "own"]
-
-
-def test_a_run_without_mismatch_is_not_repeated(tmp_path, monkeypatch):
-    (tmp_path / "header.spice").write_text(".lib /kit/cornerMOShv.lib mos_tt\n.temp 27\n")
-    plain = sim.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "h"),
-                        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
-                        "SIGNOFF_VDDD": "1.2"})
-    seeds = []
-    monkeypatch.setattr(sim, "power_up", lambda corner, temp=None, supplies=None, nominal=True: "nominal")
-
-    def attempt(nodesets):
-        seeds.append(nodesets)
-        raise sim.SimError("an operating point failed")
-
+def test_a_missing_state_fails(tmp_path):
     with pytest.raises(sim.SimError):
-        sim.seeded(plain, attempt)
-    assert seeds == ["nominal"]
+        sim.nodesets_of(tmp_path / "state.txt")
+
+
+def test_steps_hold_each_value_until_the_next_time():
+    assert sim._steps([(0.0, 0), (2e-5, 1), (3e-5, 0)]) == "pwl(0 0 2e-05 0 2.0001e-05 1 3e-05 1 3.0001e-05 0)"
+
+
+def test_a_schedule_steps_the_lines_and_the_light(tmp_path):
+    low = {line: 0 for line in sim.CONTROL_LINES}
+    high = dict(low, tap=1)
+    body = sim.receiver({}, "tran 1n 2n", schedule=[(0.0, low, 0.0), (2e-5, high, 1e-5)])
+    assert "vlight light 0 dc 0 pwl(0 0 2e-05 0 2.0001e-05 1e-05)" in body
+    assert "vline_tap level_tap 0 dc 0 pwl(0 0 2e-05 0 2.0001e-05 1)" in body
+    assert "vline_t0 level_t0 0 dc 0 pwl(0 0 2e-05 0 2.0001e-05 0)" in body
+    assert body.index("xb in out") < body.index("xline_t0")
+
+
+def test_a_code_change_holds_longer_than_a_light_step(tmp_path, monkeypatch):
+    seen = {}
+    levels = {line: 0 for line in sim.CONTROL_LINES}
+    monkeypatch.setattr(sim, "decode", lambda corner, states, name: [levels for _ in states])
+
+    def fake(corner, name, text, wanted):
+        seen["text"] = text
+        return {key: 1.0 for key in wanted}
+
+    monkeypatch.setattr(sim, "run", fake)
+    states = [{"trim": 8, "test": 1, "zcode": 1}, {"trim": 8, "test": 1}, {"trim": 24, "test": 1, "zcode": 1},
+              {"trim": 24, "test": 1}]
+    values = sim.step_points(corner(tmp_path), states, ("atb",))
+    assert sorted(values) == ["atb_0", "atb_1", "atb_2", "atb_3"]
+    ends = [sim.SETTLE, sim.SETTLE + sim.HOLD, sim.SETTLE + sim.HOLD + sim.CODE_HOLD,
+            sim.SETTLE + 2 * sim.HOLD + sim.CODE_HOLD]
+    for index, end in enumerate(ends):
+        assert f"meas tran atb_{index} avg v(atb) from={end - sim.READ:.9g} to={end:.9g}" in seen["text"]
+    assert f"tran 10n {ends[-1]:.9g} 0" in seen["text"] and " uic" in seen["text"]
