@@ -16,6 +16,11 @@ def zero_control():
         "let gain = mag(v(out) / v(xb.xdut.vo1))",
         "let gain_lf = gain[0]",
         "meas ac fz_hz when gain=1.41421356 rise=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let gain_db = db(v(out) / v(xb.xdut.vo1))",
+        "let phase_deg = 180 / pi * cph(v(out) / v(xb.xdut.vo1))",
+        "wrdata zero_response.txt gain_db phase_deg",
         sim.echo("fz_hz", "gain_lf"),
     ])
 
