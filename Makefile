@@ -62,3 +62,17 @@ crossings: rtl
 
 pending:
 	@cat signoff/pending
+
+# datasheet tables and plots from the records of a sign-off run: make datasheet RECORDS=build/signoff
+RECORDS ?= build/signoff
+DOCENV := build/docenv
+
+.PHONY: datasheet
+
+$(DOCENV)/installed:
+	$(PYTHON) -m venv $(DOCENV)
+	$(DOCENV)/bin/pip install -q matplotlib==3.11.2
+	touch $@
+
+datasheet: $(DOCENV)/installed
+	$(DOCENV)/bin/python doc/datasheet.py $(RECORDS)
