@@ -85,7 +85,7 @@ under PDK_ROOT, and signoff):
 
 ```
 make macro      # the whole macro at tt: prints zt_kohm and swing_v
-make test       # the tests of the trim procedure and the bench measurements
+make test       # the tests of the trim procedure, the bench measurements and the datasheet generator
 ```
 
 `make BENCH CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off.
@@ -94,6 +94,11 @@ the rppd blocking layer), `make rules` runs the project's own LU.b and wide-meta
 and `make picture` redraws doc/pd_stage_layout.png.
 `make crossings` runs the control block and the whole macro at the corners that the specification's
 ranges allow beyond the sign-off's (benches/crossings.toml).
+
+The macro's reference manual is doc/datasheet.rst: the design, the pins and modes, the trim procedure
+and the figures of every row. Its tables and plots are generated from a sign-off run's records by
+doc/datasheet.py, and `make datasheet RECORDS=build/signoff` rebuilds them after a run (matplotlib is
+installed into build/docenv).
 
 The trim procedure is `python3 -m model.trim READINGS`, where READINGS holds lines such as
 `dark_a = 1.4012` for the four test-mode readings (dark_a, inj_a, dark_b, inj_b at codes 8 and 24,
@@ -130,4 +135,4 @@ reasons in signoff/pending, which CI prints.
 | model | the trim procedure |
 | tests | pytest, and the planted faults (tests/faults) |
 | signoff | configuration, locked limits, pending list |
-| doc | design review, failure notes, layout notes and picture |
+| doc | datasheet and its generator, design review, failure notes, layout notes and picture |
