@@ -118,10 +118,13 @@ class Run:
             raise RecordError(f"no run folder {folder} for {bench} at {where}")
         return folder
 
-    def describe(self):
+    def state(self):
         if self.verdict is None:
-            return f"{self.folder} (signoff/{self.name}.toml, bench runs with no report, values of {self.date})"
-        return f"{self.folder} (signoff/{self.name}.toml, verdict {self.verdict}, report of {self.date})"
+            return f"bench runs with no report, values of {self.date}"
+        return f"verdict {self.verdict}, report of {self.date}"
+
+    def describe(self):
+        return f"{self.folder} (signoff/{self.name}.toml, {self.state()})"
 
 
 def number(value):
@@ -542,15 +545,11 @@ def tables(runs, rows, corners, pending):
 
 # plots
 
-def plot_note(run):
-    return f"{run.folder}, {run.date}" + ("" if run.verdict else ", bench runs with no report")
-
-
 def png(figure_, run, title):
     """A plot as a palette PNG, which is about a third of the size of a full-colour one."""
     from PIL import Image, PngImagePlugin
 
-    figure_.suptitle(f"{title}\n{plot_note(run)}", fontsize=9)
+    figure_.suptitle(f"{title}\n{run.folder} (signoff/{run.name}.toml)\n{run.state()}", fontsize=8)
     figure_.tight_layout()
     buffer = io.BytesIO()
     figure_.savefig(buffer, format="png", dpi=100)
