@@ -413,7 +413,7 @@ def heading(text, mark="~"):
     return f"{text}\n{mark * len(text)}\n"
 
 
-def figure(name, caption, run):
+def figure_block(name, caption, run):
     return f".. figure:: {name}\n\n   {caption}, from {run.describe()}, drawn by {GENERATOR}.\n"
 
 
@@ -425,9 +425,9 @@ def rows_table(run, rows):
         for corner in CORNERS:
             found = run.of(row.name, corner)
             text = span([value.value for value in found]) if found or corner in row.corners else "n/a"
-            runs = len({value.where for value in found})
-            if found and runs != row.points:
-                text += f" ({runs} of {row.points} runs)"
+            count = len({value.where for value in found})
+            if found and count != row.points:
+                text += f" ({count} of {row.points} runs)"
             cells.append(text)
         cells += [source(run, row, values), status(run, row, values)]
         body.append(cells)
@@ -475,12 +475,12 @@ def unmet_table(runs, rows, pending):
         state = status(run, row, values)
         if row.stretch or state == "met":
             continue
-        figure_text = NOT_RUN
+        plottext = NOT_RUN
         if values:
             least = worst(row, values)
-            figure_text = f"{with_unit(number(least.value), row.unit)} at {least.place()}"
+            plottext = f"{with_unit(number(least.value), row.unit)} at {least.place()}"
         reason = pending.get(f"{row.config}:spec:{row.name}", "not listed in signoff/pending")
-        body.append([row.name, row.limit(), figure_text, state, reason])
+        body.append([row.name, row.limit(), plottext, state, reason])
     if not body:
         return "Every binding row is met in these records.\n"
     return list_table(["Row", "Limit", "Figure of these records", "Status", "Reason in signoff/pending"], body,
@@ -521,20 +521,20 @@ def tables(runs, rows, corners, pending):
     else:
         lines.append(f"The untrimmed transimpedance (zt_untrimmed) is {NOT_RUN} in these records.\n")
     lines += [transimpedance_table(visoran),
-              figure(PLOTS["zt"], "Transimpedance after trim against temperature (trim bench, zt_kohm)", visoran)]
+              figure_block(PLOTS["zt"], "Transimpedance after trim against temperature (trim bench, zt_kohm)", visoran)]
 
     lines += [heading("Zero position"),
               "The error is that of the zero frequency after trim against the nominal fz of its code "
               "(normal mode).\n",
               zero_table(visoran),
-              figure(PLOTS["zero"], f"OUT over VO1 at each zero code at {ZERO_CORNER} (zero bench)", visoran)]
+              figure_block(PLOTS["zero"], f"OUT over VO1 at each zero code at {ZERO_CORNER} (zero bench)", visoran)]
 
     noise = visoran.of("noise_in")
     lines.append(heading("Noise"))
     if noise:
         lines.append(f"The input-referred noise from 10 kHz to 5 MHz is {span([value.value for value in noise])} "
                      f"nA rms at {', '.join(value.place() for value in noise)}.\n")
-    lines.append(figure(PLOTS["noise"], "Input-referred noise density, dark, zero off (noise bench)", visoran))
+    lines.append(figure_block(PLOTS["noise"], "Input-referred noise density, dark, zero off (noise bench)", visoran))
 
     lines += [heading("Rows not met"), unmet_table(runs, rows, pending)]
     others = [[key, reason] for key, reason in pending.items() if ":spec:" not in key]
@@ -545,14 +545,14 @@ def tables(runs, rows, corners, pending):
 
 # plots
 
-def png(figure_, run, title):
+def png(plot, run, title):
     """A plot as a palette PNG, which is about a third of the size of a full-colour one."""
     from PIL import Image, PngImagePlugin
 
-    figure_.suptitle(f"{title}\n{run.folder} (signoff/{run.name}.toml)\n{run.state()}", fontsize=8)
-    figure_.tight_layout()
+    plot.suptitle(f"{title}\n{run.folder} (signoff/{run.name}.toml)\n{run.state()}", fontsize=8)
+    plot.tight_layout()
     buffer = io.BytesIO()
-    figure_.savefig(buffer, format="png", dpi=100)
+    plot.savefig(buffer, format="png", dpi=100)
     buffer.seek(0)
     notes = PngImagePlugin.PngInfo()
     notes.add_text("Title", title)
@@ -592,7 +592,7 @@ def noise_curves(run):
 
 def draw_transimpedance(run, rows, pyplot):
     row = next(row for row in rows if row.name == "zt_trimmed")
-    figure_, axes = pyplot.subplots(figsize=(6.0, 3.8))
+    plot, axes = pyplot.subplots(figsize=(6.0, 3.8))
     missing, levels = [], [row.low - 1, row.high + 1]
     for (corner, points), style in zip(transimpedance_points(run).items(), ("o-", "s--", "^-.")):
         if not points:
@@ -611,11 +611,11 @@ def draw_transimpedance(run, rows, pyplot):
     axes.set_ylim(min(levels) - 0.5, max(levels) + 0.5)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
-    return png(figure_, run, f"Transimpedance after trim, limit {row.limit()}")
+    return png(plot, run, f"Transimpedance after trim, limit {row.limit()}")
 
 
 def draw_zero(run, pyplot):
-    figure_, (gain, phase) = pyplot.subplots(2, 1, sharex=True, figsize=(6.0, 5.0))
+    plot, (gain, phase) = pyplot.subplots(2, 1, sharex=True, figsize=(6.0, 5.0))
     curves = zero_curves(run)
     for code, (frequency, decibels, degrees) in curves.items():
         line, = gain.semilogx(frequency, decibels, label=f"code {code}", linewidth=1)
@@ -629,11 +629,11 @@ def draw_zero(run, pyplot):
     for axes in (gain, phase):
         axes.grid(True, which="both", linewidth=0.3)
     gain.legend(fontsize=7, ncol=2)
-    return png(figure_, run, f"OUT over VO1 at {ZERO_CORNER}, zero codes 1 to 7")
+    return png(plot, run, f"OUT over VO1 at {ZERO_CORNER}, zero codes 1 to 7")
 
 
 def draw_noise(run, pyplot, ticker):
-    figure_, axes = pyplot.subplots(figsize=(6.0, 3.8))
+    plot, axes = pyplot.subplots(figsize=(6.0, 3.8))
     curves = noise_curves(run)
     for value, (frequency, density) in curves:
         axes.loglog(frequency, [1e12 * figure for figure in density], linewidth=1,
@@ -647,7 +647,7 @@ def draw_noise(run, pyplot, ticker):
     axes.yaxis.set_minor_formatter(ticker.FuncFormatter(lambda level, _: number(level)))
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
-    return png(figure_, run, "Input-referred noise density, 10 kHz to 5 MHz shaded")
+    return png(plot, run, "Input-referred noise density, 10 kHz to 5 MHz shaded")
 
 
 def draw(run, rows):

@@ -225,8 +225,9 @@ def test_tables_print_the_figures_and_not_run(tmp_path):
     assert "In these runs otra is simulated from their extracted layouts, and bias from their extracted layouts " \
            "in some runs and their schematics in others." in text
     row_at = lines.index("   * - zt_trimmed")
-    assert lines[row_at + 3:row_at + 9] == ["     - 96 to 104 kohm", "     - 99.28 to 101.5 (2 of 3 runs)", "     - not run",
-                                            "     - not run", "     - 1 of 2 cells extracted", "     - met"]
+    assert lines[row_at + 3:row_at + 9] == ["     - 96 to 104 kohm", "     - 99.28 to 101.5 (2 of 3 runs)",
+                                            "     - not run", "     - not run", "     - 1 of 2 cells extracted",
+                                            "     - met"]
     trim_row = text.index("     - 125 C\n     - 17\n     - 101.5\n     - not run")
     assert trim_row > 0
     assert "   * - noise_in\n     - at most 8 nA rms\n     - not run\n     - missed\n     - the input stage" in text
