@@ -126,7 +126,7 @@ def main():
         text = sim.deck(corner, body, title="visoran loop gain", parents=texts, channel=True)
         return sim.run(corner, "loop", text, wanted)
 
-    figures = sim.settled(corner, params, attempt)
+    figures = sim.settled(corner, params, attempt, channel=True)
     for loop in BREAKS:
         print(f"pm_{loop}_deg = {phase_margin(figures[f'phase_{loop}_deg']):.3f}")
         print(f"fu_{loop}_mhz = {figures[f'fu_{loop}_mhz']:.4f}")

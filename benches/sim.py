@@ -111,6 +111,69 @@ def channel_pair(text, segments=CHANNEL_SEGMENTS):
     return "\n".join(body)
 
 
+def _instances(text):
+    """Instance lines of a netlist text: name, nodes and the subcircuit, comments cut."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split("$")[0].split(";")[0].split()
+        fields = [field for field in fields if "=" not in field and field.lower() != "params:"]
+        if len(fields) > 2 and fields[0].lower().startswith("x"):
+            found.append((fields[0].lower(), [node.lower() for node in fields[1:-1]], fields[-1].lower()))
+    return found
+
+
+def _ports(text, name):
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    if not match:
+        raise SimError(f"no subcircuit {name}")
+    return [field.lower() for field in match.group(1).split() if "=" not in field and field.lower() != "params:"]
+
+
+def channel_nodesets(netlist, values, segments=CHANNEL_SEGMENTS):
+    """.nodeset lines of the inner nodes of every segmented pair, spread evenly between each device's ends.
+
+    values are the node voltages of a settled state of lumped pairs, whose flattened names
+    these lines follow from the bench (xb) through the macro (xdut) to each parent.
+    """
+    bench = (ROOT / "benches/receiver.spice").read_text()
+    macro = (ROOT / "cells/visoran.spice").read_text()
+    top_nodes = ["in", "out", "atb", "vdd", "0", "vddd", "light"] + list(CONTROL_LINES)
+    top = dict(zip(_ports(bench, "receiver_bench"), top_nodes))
+    dut = next(nodes for name, nodes, kind in _instances(bench) if kind == "visoran")
+    macro_net = {}
+    for port, net in zip(_ports(macro, "visoran"), dut):
+        macro_net[port] = top.get(net, f"xb.{net}")
+
+    def in_macro(net):
+        return macro_net.get(net, f"xb.xdut.{net}")
+
+    pair = subcircuit(netlist, "mos_pair")
+    pair_ports = _ports(pair, "mos_pair")
+    devices = []
+    for line in pair.splitlines()[1:-1]:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            devices.append((fields[0], fields[1].lower(), fields[3].lower()))
+    lines = []
+    for instance, nodes, kind in _instances(macro):
+        if kind not in ("tia", "pd_stage", "tune_loop"):
+            continue
+        text = next((ROOT / path).read_text() for path in PARENTS if f".subckt {kind} " in (ROOT / path).read_text())
+        parent_net = dict(zip(_ports(text, kind), (in_macro(node) for node in nodes)))
+        for name, pair_nodes, subckt in _instances(text):
+            if subckt != "mos_pair":
+                continue
+            path = f"xb.xdut.{instance}.{name}"
+            net = dict(zip(pair_ports, (parent_net.get(node, f"xb.xdut.{instance}.{node}") for node in pair_nodes)))
+            for device, drain, source in devices:
+                ends = [values.get(net.get(node, f"{path}.{node}")) for node in (drain, source)]
+                if None in ends:
+                    raise SimError(f"the settled state has no level at the ends of {path}.{device}")
+                lines += [f".nodeset v({path}.{device}_c{index})={ends[0] + (ends[1] - ends[0]) * index / segments:.6g}"
+                          for index in range(1, segments)]
+    return "\n".join(lines)
+
+
 def channelled(text):
     """A parent whose pair instances use mos_pair_channel."""
     return re.sub(r"(?im)^(x\S+\s.*\s)mos_pair[ \t]*$", r"\1mos_pair_channel", text)
@@ -273,7 +336,7 @@ SWITCH = 12e-6
 
 
 def settle(corner, params, lines, base_lines=None, temp=None, supplies=None, name="settle"):
-    """.nodeset lines of the run's own macro at a pin state, from a transient that starts at the levels.
+    """Node voltages of the run's own macro at a pin state, from a transient that starts at the levels.
 
     Newton finds no operating point of the whole macro from the levels alone, so the run
     settles its own devices at its own temperature and supplies first. base_lines are the
@@ -289,11 +352,11 @@ def settle(corner, params, lines, base_lines=None, temp=None, supplies=None, nam
     text = deck(corner, body, temp=temp, supplies=supplies, title="visoran settle", levels=True)
     folder = corner.folder / name
     _ngspice(folder, name, text)
-    return nodesets_of(folder / "state.txt")
+    return state_of(folder / "state.txt")
 
 
-def nodesets_of(path):
-    """.nodeset lines of every node voltage in the last row of a wrdata record."""
+def state_of(path):
+    """Node voltages of the last row of a wrdata record of every vector."""
     if not path.is_file():
         raise SimError(f"no state record {path}")
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -306,11 +369,20 @@ def nodesets_of(path):
         values = {node: float(value) for node, value in zip(names, last)}
     except ValueError:
         raise SimError(f"{path} holds a value that is not a number") from None
-    lines = [f".nodeset v({node})={value:.6g}" for node, value in values.items()
-             if node != "time" and "#" not in node and math.isfinite(value)]
-    if not any(line.startswith(".nodeset v(xb.xdut.vb)=") for line in lines):
+    values = {node: value for node, value in values.items()
+              if node != "time" and "#" not in node and math.isfinite(value)}
+    if "xb.xdut.vb" not in values:
         raise SimError(f"{path} state has no Vb")
-    return "\n".join(lines)
+    return values
+
+
+def nodesets(values):
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in values.items())
+
+
+def nodesets_of(path):
+    """.nodeset lines of every node voltage in the last row of a wrdata record."""
+    return nodesets(state_of(path))
 
 
 def decode(corner, states, name="decode"):
@@ -354,14 +426,23 @@ def decode(corner, states, name="decode"):
                         figures[f"vddd_{index}"]) for index in range(len(states))]
 
 
-def settled(corner, params, attempt, temp=None, supplies=None):
-    """attempt(State) for one pin state: its control lines, and the run's own settled state at it."""
+def settled(corner, params, attempt, temp=None, supplies=None, channel=False):
+    """attempt(State) for one pin state: its control lines, and the run's own settled state at it.
+
+    The state is settled with lumped pairs, because segmented ones stopped the first time step
+    from the levels at the slow corner, and channel adds .nodeset lines for their inner nodes.
+    """
     base = dict(params, **BASE)
     if all(float(base[key]) == float(params.get(key, base[key])) for key in BASE):
         lines = decode(corner, [params])[0]
-        return attempt(State(settle(corner, params, lines, temp=temp, supplies=supplies), lines))
-    base_lines, lines = decode(corner, [base, params])
-    return attempt(State(settle(corner, params, lines, base_lines, temp, supplies), lines))
+        values = settle(corner, params, lines, temp=temp, supplies=supplies)
+    else:
+        base_lines, lines = decode(corner, [base, params])
+        values = settle(corner, params, lines, base_lines, temp, supplies)
+    text = nodesets(values)
+    if channel:
+        text += "\n" + channel_nodesets(corner.netlist.read_text(), values)
+    return attempt(State(text, lines))
 
 
 # a light step moves the pairs' channels under their gates, and Vb takes about 8 us to
@@ -449,7 +530,7 @@ def small_signal(name, control, names, extra="", channel=False):
                                                         held=state.lines)
         return run(corner, name, deck(corner, body, title=f"visoran {name}", channel=channel), names)
 
-    figures = settled(corner, params, attempt)
+    figures = settled(corner, params, attempt, channel=channel)
     for key in names:
         print(f"{key} = {figures[key]:.4f}")
 

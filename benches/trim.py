@@ -24,11 +24,14 @@ def readings(corner):
 
 def transimpedance(corner, trimmed):
     """Dark and full-scale OUT at the trimmed code, then at mid-scale, at the corner."""
-    states = [{"trim": trimmed}, {"trim": trimmed, "iph": FULL_SCALE},
-              {"trim": trim.MID_CODE}, {"trim": trim.MID_CODE, "iph": FULL_SCALE}]
+    states = [{"trim": trimmed}, {"trim": trimmed, "iph": FULL_SCALE}]
+    if trimmed != trim.MID_CODE:
+        states += [{"trim": trim.MID_CODE}, {"trim": trim.MID_CODE, "iph": FULL_SCALE}]
     values = sim.step_points(corner, states, ("out",), name="transimpedance", title="visoran transimpedance")
-    return ((values["out_0"] - values["out_1"]) / FULL_SCALE / 1e3,
-            (values["out_2"] - values["out_3"]) / FULL_SCALE / 1e3)
+    trimmed_kohm = (values["out_0"] - values["out_1"]) / FULL_SCALE / 1e3
+    if trimmed == trim.MID_CODE:
+        return trimmed_kohm, trimmed_kohm
+    return trimmed_kohm, (values["out_2"] - values["out_3"]) / FULL_SCALE / 1e3
 
 
 def main():

@@ -678,6 +678,75 @@ Fix
    code-24 injected reading clipped at 0.05 V (trim bench with mismatch, design run on the drawn
    cells before the wide mirror). The row stays open.
 
+Power-up state shared between runs
+----------------------------------
+
+Symptom
+   A sign-off took about 8 core-hours, and a bench's time included its wait for another bench's
+   power-up. A power-up that stopped short fed every run of that corner after it.
+Cause
+   One 20 us power-up transient for each corner, temperature and supply was handed to every run
+   that built the same deck, through a folder named by the deck's hash, and so were the control
+   decode and the trim readings.
+Fix
+   Every run settles its own macro. The settling transient starts from the macro's levels
+   (benches/levels.spice, .ic values with uic), holds the run's own trim code with the zero and
+   test mode off for 12 us, then takes the run's own pin state, and ends at 20 us. Its last point
+   gives the .nodeset lines of the run's operating point, and the readings are taken in one
+   transient from the levels. The levels reach a settled state in about 20 s of ngspice time at
+   every corner, where a power-up from zero took 140 to 400 s. The pairs settle lumped, because
+   eight-segment pairs started from the levels stopped the first time step at the slow corner and
+   -40 C (timestep too small at IN after 35 ns), and the inner nodes of segmented pairs get
+   .nodeset values spread evenly between each device's settled ends. Without them, an operating
+   point in test mode at 10 uA needed gmin stepping before every sweep of the loop bench.
+
+Operating point from the levels alone
+-------------------------------------
+
+Symptom
+   With .nodeset lines of the 103 steering nodes only (tt, 27 C values rounded to 10 mV), Newton
+   found the macro's operating point at tt and -40 C, and at the fast corner and 125 C after source
+   stepping, but failed at tt and 125 C and at the slow corner and -40 C after gmin and source
+   stepping, 150 to 350 s each. With every node of a settled state it still needed true gmin
+   stepping.
+Cause
+   Not found. The three OTRAs' inner nodes are needed (top-level nodes alone failed), and a start
+   within 10 mV of them is not enough away from the corner they were read at.
+Fix
+   Every operating point starts from the run's own settled state (above). The noise bench stays a
+   command bench for this reason, because .noise needs an operating point and a plain deck has no
+   settled state of its own to start from. The transient benches (ovd, zero_step, thd, idd) are
+   plain decks that start from the levels.
+
+Replica loop ringing during power-up
+------------------------------------
+
+Symptom
+   A power-up of the macro from zero crawls at about 1.5 ns a step between 4 and 10 us (tt, 27 C:
+   4272 time points and 177 s of ngspice time for 10 us), so each startup case takes 6 to 7 minutes
+   of ngspice time and the startup bench most of the sign-off's. Started from the levels, the same
+   macro settles in 581 points and 21 s.
+Cause
+   While Vb is still far from its value, the replica OTRA's loop rings near 30 MHz: its inputs rn
+   and rp, its compensation node m and its output stage z reverse direction 200 to 250 times in
+   4 us, and the compensation nodes of the first and second OTRAs follow. The loops have little
+   margin even when tuned (pm_replica 49.2 degrees at the slow corner and -40 C), and less with the
+   pairs detuned.
+Fix
+   Not fixed. The startup and func benches keep their power-ups, because their rows are about the
+   power-up. The loops are redesigned with the 100 um2 pairs in the next revision.
+
+Loop bench expanding the netlist for every sweep
+------------------------------------------------
+
+Symptom
+   One loop run took 368 s of ngspice time at the fast corner, 125 C, in test mode at 10 uA.
+Cause
+   Each of the eight sweeps set its injection by alterparam and reset, which expands the whole
+   netlist again and recomputes the operating point with gmin stepping.
+Fix
+   The sweeps alter the ac magnitude of the break's sources in place after one operating point.
+
 Rows still open and their attempts
 ----------------------------------
 
