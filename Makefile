@@ -62,3 +62,13 @@ crossings: rtl
 
 pending:
 	@cat signoff/pending
+
+# the model bench and the trim range bench at one corner: make model CORNER=slow
+.PHONY: model trim_range model-records
+model trim_range: rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# records through the model at the three corners, outside CI: doc/model_records.rst, failures included
+model-records: rtl
+	-signoff sim benches/records.toml model_records --corner tt,slow,fast -j 3 --out build/records
+	$(PYTHON) -m benches.model_records collect build/records doc/model_records.rst "$$(git rev-parse --short HEAD)"

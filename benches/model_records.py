@@ -139,6 +139,7 @@ def collect(folder, document, tree):
              "These records come from the receiver model (model/receiver.py), whose parameters are filled by the",
              "block runs of benches/blocks.py at each corner. They are model figures, not transistor figures. Each",
              f"corner's section names its run. The tree was at {tree} when the runs were made.", ""]
+    failed = []
     for corner in CORNERS:
         run_folder = Path(folder) / "spec" / "model_records" / corner
         run = f"signoff sim benches/records.toml model_records --corner {corner}, folder {run_folder}"
@@ -151,11 +152,16 @@ def collect(folder, document, tree):
         lines += [f"Corner {corner}", "-" * (len(corner) + 7), "", f"Run: {run}.", "",
                   "The run failed and left no record. The last lines of its log:", "", "::", ""]
         lines += [f"   {line}" for line in tail] + [""]
+        failed.append(corner)
     Path(document).write_text("\n".join(lines).rstrip() + "\n")
+    return failed
 
 
 if __name__ == "__main__":
     if len(sys.argv) == 5 and sys.argv[1] == "collect":
-        collect(*sys.argv[2:])
+        missing = collect(*sys.argv[2:])
+        if missing:
+            print(f"model_records: no record at {', '.join(missing)}", file=sys.stderr)
+        sys.exit(1 if missing else 0)
     else:
         sim.bench_main(main, "model_records", receiver.ModelError, trim.TrimError)

@@ -246,10 +246,9 @@ class Reference:
     def from_figures(cls, figures):
         string = _number(figures, "ref_string_ohm", positive=True)
         top = tuple(_number(figures, f"ref_top_ohm_{code}", positive=True) for code in range(CODES))
-        if any(b <= a for a, b in zip(top, top[1:])):
-            raise ModelError("ref_top_ohm does not rise with the code")
-        if top[-1] >= string:
-            raise ModelError("the tap of code 31 lies beyond the string")
+        beyond = [code for code, value in enumerate(top) if value >= string]
+        if beyond:
+            raise ModelError(f"the tap of code {beyond[0]} lies beyond the string")
         return cls(string=string, top=top)
 
 
