@@ -35,7 +35,7 @@ def nominal(conditions, noise=False):
     for name in ("zpp", "zpn", "znp", "znn"):
         ideal[f"otra_{name}_re"], ideal[f"otra_{name}_im"] = 0.0, 0.0
     first = receiver.Parameters.from_figures(dict(figures, **ideal), noise=False)
-    gap = receiver.replica_gap(first, receiver.trim.MID_CODE)
+    gap = receiver.replica_gap(first, trim.MID_CODE)
 
     figures.update(blocks.otra_block(conditions, va, va - gap, ib))
     if noise:
@@ -145,6 +145,9 @@ def main():
     raw = [value for result in results for value in result["untrimmed"].values()]
     for number, result in enumerate(results):
         print(f"mismatch_code_{number} = {result['code']}")
+    e_dc = [value for result in results for value in result["e_dc"]]
+    print(f"otra_e_dc_least_pct = {100.0 * min(e_dc):.4f}")
+    print(f"otra_e_dc_most_pct = {100.0 * max(e_dc):.4f}")
     print(f"zt_trimmed_least_kohm = {min(values) / 1e3:.4f}")
     print(f"zt_trimmed_most_kohm = {max(values) / 1e3:.4f}")
     print(f"zt_untrimmed_least_kohm = {min(raw) / 1e3:.4f}")

@@ -121,10 +121,10 @@ diffusion 0. Row model_agree holds the difference within 2%.
      - -0.121%
      - 1.5076, 3.0000, 0.1266 and 1.5076, 2.9968, 0.1267
    * - fast, 3.6 V, 125 C
-     - FAST_MODEL
-     - FAST_MACRO
-     - FAST_ERR
-     - FAST_LEVELS
+     - 95.838
+     - 95.829
+     - +0.010%
+     - 1.3227, 2.6631, 0.2830 and 1.3229, 2.6630, 0.2834
 
 The figures come from `signoff sim signoff/visoran.toml model --corner tt,slow,fast -j 3` on this
 revision. Not in the model: the tune_ota offset (the replica output sat 1.1 mV above its tap at tt in
@@ -155,9 +155,9 @@ fault tap_tree_msb_branch draws the nMOS of the first MSB switch on the upper ha
      - +19.976%
      - -21.09%, +19.43%
    * - fast
-     - FAST_LOW
-     - FAST_HIGH
-     - FAST_ZT
+     - -21.318%
+     - +19.987%
+     - -20.98%, +19.41%
 
 Code 31 reaches 19.98 to 20.00% at every corner, short of the specification's 20% by the heads of the
 rppd segments: the 59-step top resistor and the 31 steps have the ratio 90/75 in length only. The
@@ -172,7 +172,29 @@ seeds 13 onwards, one deck each, the same draw at every temperature), at 27 C an
 procedure, and prints their DC transimpedance at -40, 27 and 125 C at the corner's supply. The pairs,
 the string and the bias stay nominal, so the spread is the differencing mismatch alone.
 
-MISMATCH_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Untrimmed, code 16 (kohm)
+     - Trimmed (kohm)
+   * - tt
+     - 15, 14
+     - 99.88 to 103.55
+     - 97.89 to 101.31
+   * - slow
+     - 9, 8
+     - 109.54 to 113.76
+     - 98.96 to 102.62
+   * - fast
+     - 22, 22
+     - 90.58 to 93.50
+     - 97.69 to 100.95
+
+These are two receivers (six OTRA samples) at each corner, from the same model bench runs. They lie within the 96 to 104 kohm of zt_trimmed at every corner
+and temperature. The transistor row zt_trimmed_mismatch, which carries pair mismatch as well, reads
+97.7 to 107.4 kohm at tt.
 
 Records
 -------

@@ -454,14 +454,14 @@ def stage_one(otra, ga, gb):
     return solve_linear(matrix, vector)[0]
 
 
-def stage_two(otra, pair_in, pair_fb, zero_admittance=0.0):
-    """OUT per volt of VO1, each pair given as its (ga, gb).
+def stage_two(otra, pair_in, pair_fb, zero=0.0):
+    """OUT per volt of VO1, each pair given as its (ga, gb), zero the admittance of the zero array.
 
     The input pair has Ma into p and Mb into n, the feedback pair Ma into n and Mb into p,
     and the zero array runs from VO1 into p.
     """
     (ga_in, gb_in), (ga_fb, gb_fb) = pair_in, pair_fb
-    matrix, vector = _otra_equations(otra, (gb_fb, ga_in + zero_admittance, ga_in + gb_fb + zero_admittance),
+    matrix, vector = _otra_equations(otra, (gb_fb, ga_in + zero, ga_in + gb_fb + zero),
                                      (ga_fb, gb_in, gb_in + ga_fb))
     return solve_linear(matrix, vector)[0]
 
@@ -541,6 +541,8 @@ def noise_rms(parameters, low=10e3, high=5e6, points_per_decade=50):
 
 def pair_noise_ratio(parameters, frequency, code=16):
     """A pair's density against 4kT/R, the excess of its two devices over one resistor."""
+    if parameters.noise is None:
+        raise ModelError("no noise parameters")
     gap = replica_gap(parameters, code)
     conductance = parameters.pairs["tia"].conductance(gap)
     kelvin = parameters.temp + 273.15
