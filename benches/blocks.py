@@ -7,9 +7,9 @@ from model import receiver
 
 IB = 10e-6
 GAPS = tuple(round(0.08 + 0.02 * index, 4) for index in range(21))
-SWINGS = (-0.05, -0.02, -0.01, 0.01, 0.02) + tuple(round(0.05 * index, 4) for index in range(1, 31))
+SWINGS = (-0.3, -0.2, -0.1, -0.05, -0.02, -0.01, 0.01, 0.02) + tuple(round(0.05 * index, 4) for index in range(1, 31))
 SWEEP_STEP = 0.005
-SWEEP_SPAN = (-0.05, 1.5)
+SWEEP_SPAN = (-0.3, 1.5)
 NOISE_DECADES = (10e3, 10e6)
 NOISE_PER_DECADE = 10
 OTRA_SEED = 13
@@ -142,16 +142,22 @@ def otra_block(conditions, va, vb, ib, current=receiver.FULL_SCALE, ac=True, nod
 def otra_figures(values, ac=True):
     """OTRA parameters from the block's readings.
 
-    Two excitations give v_out = zm (i_p - k i_n) and the input impedance matrix, and the
-    DC runs give the levels, the input resistances and e_dc = i_n/i_p - 1 at the lit balance.
+    Two excitations give v_out = zm (i_p - k i_n) and the input impedance matrix. The dark and
+    lit DC points give each input's resistance and its level at no current, e_dc from the
+    change of the two input currents, and the offset current i_os that the dark balance leaves.
     """
-    figures = {"otra_vx_p": values["vx_p"], "otra_vx_n": values["vx_n"]}
+    figures = {}
+    steps = {}
     for side in ("p", "n"):
-        step = values[f"i{side}_lit"] - values[f"i{side}_dark"]
-        if step == 0.0:
+        steps[side] = values[f"i{side}_lit"] - values[f"i{side}_dark"]
+        if steps[side] == 0.0:
             raise sim.SimError(f"the OTRA's {side} input carried no current at the lit point")
-        figures[f"otra_rin_dc_{side}"] = (values[f"v{side}_lit"] - values[f"vx_{side}"]) / step
-    figures["otra_e_dc"] = values["in_lit"] / values["ip_lit"] - 1.0
+        resistance = (values[f"v{side}_lit"] - values[f"vx_{side}"]) / steps[side]
+        figures[f"otra_rin_dc_{side}"] = resistance
+        figures[f"otra_vx_{side}"] = values[f"vx_{side}"] - resistance * values[f"i{side}_dark"]
+    e_dc = steps["n"] / steps["p"] - 1.0
+    figures["otra_e_dc"] = e_dc
+    figures["otra_i_os"] = values["in_dark"] - (1.0 + e_dc) * values["ip_dark"]
     if not ac:
         return figures
 

@@ -1,5 +1,7 @@
 """The receiver model from block simulations at the corner, against the whole macro on mid-band transimpedance."""
 
+import sys
+
 from benches import blocks, sim
 from model import receiver, trim
 
@@ -31,7 +33,7 @@ def nominal(conditions, noise=False):
     figures.update(blocks.zero_array(conditions, vx))
 
     ideal = {"otra_vx_p": vx, "otra_vx_n": vx, "otra_rin_dc_p": 1e-3, "otra_rin_dc_n": 1e-3, "otra_e_dc": 0.0,
-             "otra_zm_re": 0.0, "otra_zm_im": -1e12, "otra_k_re": 1.0, "otra_k_im": 0.0}
+             "otra_i_os": 0.0, "otra_zm_re": 0.0, "otra_zm_im": -1e12, "otra_k_re": 1.0, "otra_k_im": 0.0}
     for name in ("zpp", "zpn", "znp", "znn"):
         ideal[f"otra_{name}_re"], ideal[f"otra_{name}_im"] = 0.0, 0.0
     first = receiver.Parameters.from_figures(dict(figures, **ideal), noise=False)
@@ -51,7 +53,8 @@ def sampled(parameters, samples):
         otra = parameters.otras[name]
         otras[name] = receiver.Otra(zm=otra.zm, k=otra.k, z_in=otra.z_in, vx_p=values["otra_vx_p"],
                                     vx_n=values["otra_vx_n"], rin_dc_p=values["otra_rin_dc_p"],
-                                    rin_dc_n=values["otra_rin_dc_n"], e_dc=values["otra_e_dc"])
+                                    rin_dc_n=values["otra_rin_dc_n"], e_dc=values["otra_e_dc"],
+                                    i_os=values["otra_i_os"])
     return parameters.with_otras(otras)
 
 
@@ -92,14 +95,20 @@ def trimmed_over_temperature(corner, count=RECEIVER_SAMPLES, bases=None):
     results = []
     for number in range(count):
         own = slice(3 * number, 3 * number + 3)
-        tester = sampled(bases[sets["trim"].tag][0], samples["trim"][own])
-        code = trim.solve(receiver.readings(tester, TRIM_VDD)).code
-        result = {"code": code, "trimmed": {}, "untrimmed": {}, "e_dc": [otra["otra_e_dc"] for otra in samples["trim"][own]]}
-        for temp in TEMPS:
-            receiver_at = sampled(bases[sets[temp].tag][0], samples[temp][own])
-            result["trimmed"][temp] = receiver.dc_transimpedance(receiver_at, code)
-            result["untrimmed"][temp] = receiver.dc_transimpedance(receiver_at, trim.MID_CODE)
+        result = {"code": None, "refused": "", "trimmed": {}, "untrimmed": {},
+                  "e_dc": [otra["otra_e_dc"] for otra in samples["trim"][own]],
+                  "i_os": [otra["otra_i_os"] for otra in samples["trim"][own]]}
         results.append(result)
+        try:
+            tester = sampled(bases[sets["trim"].tag][0], samples["trim"][own])
+            result["code"] = trim.solve(receiver.readings(tester, TRIM_VDD)).code
+            for temp in TEMPS:
+                receiver_at = sampled(bases[sets[temp].tag][0], samples[temp][own])
+                result["trimmed"][temp] = receiver.dc_transimpedance(receiver_at, result["code"])
+                result["untrimmed"][temp] = receiver.dc_transimpedance(receiver_at, trim.MID_CODE)
+        except (trim.TrimError, receiver.OutOfTable) as error:
+            # a receiver that the trim refuses, or whose output leaves the pair table, is counted apart
+            result["refused"] = str(error)
     return results
 
 
@@ -141,9 +150,17 @@ def main():
     print(f"pair_noise_ratio = {receiver.pair_noise_ratio(parameters, 1e6):.4f}")
 
     results = trimmed_over_temperature(corner, bases={conditions.tag: (parameters, figures)})
-    values = [value for result in results for value in result["trimmed"].values()]
-    raw = [value for result in results for value in result["untrimmed"].values()]
+    kept = [result for result in results if not result["refused"]]
+    print(f"mismatch_receivers = {len(results)}")
+    print(f"mismatch_refused = {len(results) - len(kept)}")
     for number, result in enumerate(results):
+        if result["refused"]:
+            print(f"note: receiver {number}: {result['refused']}", file=sys.stderr)
+    if not kept:
+        raise receiver.ModelError("the trim refused every mismatch receiver")
+    values = [value for result in kept for value in result["trimmed"].values()]
+    raw = [value for result in kept for value in result["untrimmed"].values()]
+    for number, result in enumerate(kept):
         print(f"mismatch_code_{number} = {result['code']}")
     e_dc = [value for result in results for value in result["e_dc"]]
     print(f"otra_e_dc_least_pct = {100.0 * min(e_dc):.4f}")

@@ -51,13 +51,17 @@ def spread(values):
 
 def population(corner, base):
     results = trimmed_over_temperature(corner, count=POPULATION, bases=base)
+    kept = [result for result in results if not result["refused"]]
     summary = {}
-    for temp in TEMPS:
-        summary[str(temp)] = {"untrimmed": spread([result["untrimmed"][temp] for result in results]),
-                              "trimmed": spread([result["trimmed"][temp] for result in results])}
+    if kept:
+        for temp in TEMPS:
+            summary[str(temp)] = {"untrimmed": spread([result["untrimmed"][temp] for result in kept]),
+                                  "trimmed": spread([result["trimmed"][temp] for result in kept])}
     e_dc = [value for result in results for value in result["e_dc"]]
-    return {"receivers": len(results), "codes": [result["code"] for result in results], "temps": summary,
-            "e_dc": spread(e_dc)}
+    i_os = [value for result in results for value in result["i_os"]]
+    return {"receivers": len(results), "codes": [result["code"] for result in kept], "temps": summary,
+            "refused": [result["refused"] for result in results if result["refused"]],
+            "e_dc": spread(e_dc), "i_os": spread(i_os)}
 
 
 def noise_rows(parameters):
@@ -115,8 +119,14 @@ def section(record, run):
     population = record["population"]
     lines += [f"DC transimpedance of {population['receivers']} receivers whose three OTRAs are mismatch samples of the",
               "OTRA block (pairs, string and bias nominal), untrimmed at code 16 and trimmed at 27 C and 3.3 V by",
-              f"the trim procedure (codes {', '.join(str(code) for code in population['codes'])}). The OTRAs' e_dc reads "
-              f"{100 * population['e_dc']['mean']:+.3f}% mean and {100 * population['e_dc']['sigma']:.3f}% sigma.", ""]
+              f"the trim procedure (codes {', '.join(str(code) for code in population['codes'])}). The OTRA samples read "
+              f"e_dc {100 * population['e_dc']['mean']:+.3f}% mean, {100 * population['e_dc']['sigma']:.3f}% sigma, "
+              f"and an offset current of {1e6 * population['i_os']['mean']:+.3f} uA mean, "
+              f"{1e6 * population['i_os']['sigma']:.3f} uA sigma.", ""]
+    if population["refused"]:
+        count = len(population["refused"])
+        lines += [f"{count} {'receiver is' if count == 1 else 'receivers are'} left out of the table:", ""]
+        lines += [f"- {reason}" for reason in population["refused"]] + [""]
     rows = []
     for temp, values in population["temps"].items():
         for name in ("untrimmed", "trimmed"):

@@ -50,8 +50,9 @@ sources set the terminals that the rest of the macro would set.
        10 MHz
      - input-referred densities
 
-The tuned gap comes from a first solve of the tuning loop with an OTRA of no error, because the pair
-table holds every gap.
+The otra and noise blocks run at the gap that a first solve of the tuning loop gives with an OTRA of
+no error. The mismatch samples of the otra block are the same deck with the kit's mismatch sections and
+a seed of their own.
 
 Equations
 ---------

@@ -194,8 +194,8 @@ class Otra:
     """An OTRA at one frequency: v_out = zm (i_p - k i_n), [v_p, v_n] = z_in [i_p, i_n].
 
     Currents flow into the input pins. k = 1/(1 + e): the loop balances at i_n = (1 + e) i_p.
-    The DC terms hold at the full-scale pair current: the levels in the dark, the input
-    resistances and the differencing error e_dc.
+    At DC each input sits at vx plus rin_dc times its current, and the loop balances at
+    i_n = (1 + e_dc) i_p + i_os, from the dark to the full-scale pair current.
     """
 
     zm: complex
@@ -206,6 +206,7 @@ class Otra:
     rin_dc_p: float
     rin_dc_n: float
     e_dc: float
+    i_os: float
 
     @property
     def e(self):
@@ -219,7 +220,9 @@ class Otra:
                    vx_p=_number(figures, f"{prefix}_vx_p", positive=True),
                    vx_n=_number(figures, f"{prefix}_vx_n", positive=True),
                    rin_dc_p=_number(figures, f"{prefix}_rin_dc_p"), rin_dc_n=_number(figures, f"{prefix}_rin_dc_n"),
-                   e_dc=_number(figures, f"{prefix}_e_dc"))
+                   e_dc=_number(figures, f"{prefix}_e_dc"), i_os=_number(figures, f"{prefix}_i_os"))
+        if abs(otra.i_os) > 20e-6:
+            raise ModelError(f"{prefix} offset current {otra.i_os:.4g} A is beyond 20 uA")
         if abs(otra.k - 1.0) > 0.1 or abs(otra.e_dc) > 0.1:
             raise ModelError(f"{prefix} differencing weight {otra.k:.4g} or e_dc {otra.e_dc:.4g} is not within 10% of 1 and 0")
         if abs(otra.zm) < 1e4:
@@ -332,14 +335,14 @@ def _balance(otra, pair, gap, current, vout, settle=8):
     """Residual of an OTRA's DC balance with a feedback pair from vout and current drawn from p.
 
     Ma runs from n to vout and Mb from p to vout. The pins source the device currents and
-    the drawn current, and the loop balances at i_n = (1 + e) i_p.
+    the drawn current, and the loop balances at i_n = (1 + e_dc) i_p + i_os.
     """
     vp, vn = otra.vx_p, otra.vx_n
     for _ in range(settle):
         current_a, current_b = pair.device_currents(gap, vn - vout, vp - vout)
         vp = otra.vx_p - otra.rin_dc_p * (current_b + current)
         vn = otra.vx_n - otra.rin_dc_n * current_a
-    return current_a - (1.0 + otra.e_dc) * (current_b + current), vp
+    return current_a - (1.0 + otra.e_dc) * (current_b + current) + otra.i_os, vp
 
 
 class OutOfTable(ModelError):
@@ -409,7 +412,7 @@ def _stage_two_output(parameters, gap, vo1):
             fb_a, fb_b = pair_fb.device_currents(gap, vn - vout, vp - vout)
             vp = otra.vx_p - otra.rin_dc_p * (in_a + fb_b)
             vn = otra.vx_n - otra.rin_dc_n * (in_b + fb_a)
-        return (in_b + fb_a) - (1.0 + otra.e_dc) * (in_a + fb_b)
+        return (in_b + fb_a) - (1.0 + otra.e_dc) * (in_a + fb_b) + otra.i_os
 
     low, high = _output_range(otra, pair_fb)
     return bisect(miss, low, high)

@@ -8,7 +8,7 @@ from model.receiver import ModelError
 VX = 1.40
 VA = 2.80
 GAPS = [0.10 + 0.02 * index for index in range(16)]
-SWINGS = [-0.05, -0.01, 0.01, 0.05] + [0.1 * index for index in range(1, 16)]
+SWINGS = [-0.3, -0.2, -0.1, -0.05, -0.01, 0.01, 0.05] + [0.1 * index for index in range(1, 16)]
 K = 5e-5
 GB = 1e-5
 STEP = 100e3 / 75
@@ -26,9 +26,9 @@ def pair_figures(rise=0.0, k=K, gb=GB):
     return figures
 
 
-def otra_figures(e=0.0, e_dc=0.0, rin=0.0, zm=-1e14j):
+def otra_figures(e=0.0, e_dc=0.0, rin=0.0, zm=-1e14j, i_os=0.0):
     figures = {"otra_vx_p": VX, "otra_vx_n": VX, "otra_rin_dc_p": rin or 1e-9, "otra_rin_dc_n": rin or 1e-9,
-               "otra_e_dc": e_dc}
+               "otra_e_dc": e_dc, "otra_i_os": i_os}
     k = 1.0 / (1.0 + e)
     entries = {"zm": zm, "k": k, "zpp": rin, "zpn": 0.0, "znp": 0.0, "znn": rin}
     for name, value in entries.items():
@@ -84,7 +84,7 @@ def test_pair_outside_its_table_fails():
 
 def test_pair_current_against_its_swing_fails():
     values = pair_figures()
-    values["pair_ia_3_6"] = -values["pair_ia_3_6"]
+    values["pair_ia_3_9"] = -values["pair_ia_3_9"]
     with pytest.raises(ModelError, match="against its swing"):
         receiver.Pair.from_figures(values)
 
@@ -161,6 +161,23 @@ def test_dc_differencing_error_in_the_first_otra_alone():
     assert receiver.dc_transimpedance(shifted, 16) == pytest.approx(expected, rel=1e-4)
 
 
+def test_replica_offset_current_moves_every_pair():
+    # the replica balances G s = I - i_os at s = I Rtop, so R = Rtop I/(I - i_os)
+    drawn = VX / 135e3
+    for offset in (1e-6, -1e-6):
+        shifted = parameters().with_otras({"replica": receiver.Otra.from_figures(otra_figures(i_os=offset))})
+        assert receiver.dc_transimpedance(shifted, 16) == pytest.approx(100e3 * drawn / (drawn - offset), rel=1e-4)
+
+
+def test_offset_current_of_the_path_cancels_from_dark_to_lit():
+    shifted = parameters().with_otras({"tia": receiver.Otra.from_figures(otra_figures(i_os=2e-6)),
+                                       "pd": receiver.Otra.from_figures(otra_figures(i_os=-2e-6))})
+    # VO1 sits i_os R above vx in the dark, and the second OTRA's offset takes OUT back
+    dark, lit = receiver.dc_outputs(shifted, 16)
+    assert dark == pytest.approx(VX, abs=1e-4)
+    assert (dark - lit) / 10e-6 == pytest.approx(100e3, rel=1e-4)
+
+
 def test_readings_trim_a_low_receiver_up():
     model = parameters()
     result = trim.solve(receiver.readings(model, 3.3))
@@ -209,7 +226,8 @@ def test_open_noise_below_its_pair_fails():
 
 # parameters
 
-@pytest.mark.parametrize("name", ["temp", "pair_vx", "pair_ia_3_4", "otra_zm_im", "otra_e_dc", "ref_top_ohm_31",
+@pytest.mark.parametrize("name", ["temp", "pair_vx", "pair_ia_3_4", "otra_zm_im", "otra_e_dc", "otra_i_os",
+                                  "ref_top_ohm_31",
                                   "ref_string_ohm", "zero_c_7", "noise_pair_2"])
 def test_a_missing_parameter_fails(name):
     values = figures()

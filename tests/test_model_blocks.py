@@ -15,9 +15,9 @@ def readings(e_dc=0.002, rin=45.0):
                    "vp": Z_IN[0][0] * ip + Z_IN[0][1] * in_, "vn": Z_IN[1][0] * ip + Z_IN[1][1] * in_}
         for label, value in phasors.items():
             values[f"{label}_{excitation}_re"], values[f"{label}_{excitation}_im"] = value.real, value.imag
-    ip_lit = -40e-6
-    values.update(ip_lit=ip_lit, in_lit=(1 + e_dc) * ip_lit, vp_lit=1.42 + rin * (ip_lit - 1e-9),
-                  vn_lit=1.419 + rin * ((1 + e_dc) * ip_lit - 2e-9), out_lit=0.5)
+    step = -40e-6
+    values.update(ip_lit=1e-9 + step, in_lit=2e-9 + (1 + e_dc) * step, vp_lit=1.42 + rin * step,
+                  vn_lit=1.419 + rin * (1 + e_dc) * step, out_lit=0.5)
     return values
 
 
@@ -30,6 +30,8 @@ def test_otra_figures_recover_the_network():
     assert figures["otra_e_dc"] == pytest.approx(0.002, rel=1e-9)
     assert figures["otra_rin_dc_p"] == pytest.approx(45.0, rel=1e-9)
     assert figures["otra_rin_dc_n"] == pytest.approx(45.0, rel=1e-9)
+    assert figures["otra_vx_p"] == pytest.approx(1.42 - 45.0 * 1e-9, rel=1e-12)
+    assert figures["otra_i_os"] == pytest.approx(2e-9 - 1.002e-9, rel=1e-6)
 
 
 def test_otra_differencing_error_keeps_its_sign():
