@@ -8,7 +8,7 @@ from model import receiver, trim
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TEMPS = (-40, 27, 125)
-RECEIVER_SAMPLES = 2
+RECEIVER_SAMPLES = 4
 MACRO_LEVELS = {"vx": "in", "va": "xb.xdut.va", "vb": "xb.xdut.vb", "replica_p": "xb.xdut.xtune.rp",
                 "replica_out": "xb.xdut.xtune.rout"}
 
@@ -156,19 +156,23 @@ def main():
     for number, result in enumerate(results):
         if result["refused"]:
             print(f"note: receiver {number}: {result['refused']}", file=sys.stderr)
-    if not kept:
-        raise receiver.ModelError("the trim refused every mismatch receiver")
-    values = [value for result in kept for value in result["trimmed"].values()]
-    raw = [value for result in kept for value in result["untrimmed"].values()]
-    for number, result in enumerate(kept):
-        print(f"mismatch_code_{number} = {result['code']}")
     e_dc = [value for result in results for value in result["e_dc"]]
+    offsets = [value for result in results for value in result["i_os"]]
     print(f"otra_e_dc_least_pct = {100.0 * min(e_dc):.4f}")
     print(f"otra_e_dc_most_pct = {100.0 * max(e_dc):.4f}")
-    print(f"zt_trimmed_least_kohm = {min(values) / 1e3:.4f}")
-    print(f"zt_trimmed_most_kohm = {max(values) / 1e3:.4f}")
-    print(f"zt_untrimmed_least_kohm = {min(raw) / 1e3:.4f}")
-    print(f"zt_untrimmed_most_kohm = {max(raw) / 1e3:.4f}")
+    print(f"otra_i_os_least_ua = {1e6 * min(offsets):.4f}")
+    print(f"otra_i_os_most_ua = {1e6 * max(offsets):.4f}")
+
+    # no row reads the mismatch figures, so a population that the trim refuses whole prints none
+    for number, result in enumerate(kept):
+        print(f"mismatch_code_{number} = {result['code']}")
+    if kept:
+        values = [value for result in kept for value in result["trimmed"].values()]
+        raw = [value for result in kept for value in result["untrimmed"].values()]
+        print(f"zt_trimmed_least_kohm = {min(values) / 1e3:.4f}")
+        print(f"zt_trimmed_most_kohm = {max(values) / 1e3:.4f}")
+        print(f"zt_untrimmed_least_kohm = {min(raw) / 1e3:.4f}")
+        print(f"zt_untrimmed_most_kohm = {max(raw) / 1e3:.4f}")
     return 0
 
 

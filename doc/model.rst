@@ -68,12 +68,15 @@ Each OTRA is a linear network at 100 kHz, with currents into its pins:
 
    v_out = zm (i_p - k i_n),   [v_p, v_n] = Z [i_p, i_n],   k = 1/(1 + e)
 
-so the loop balances at i_n = (1 + e) i_p. At DC the inputs sit at their dark levels plus
-Rin_dc times their currents, and the balance is i_n = (1 + e_dc) i_p.
+so the loop balances at i_n = (1 + e) i_p. At DC each input sits at its level plus Rin_dc times its
+current, and the balance is i_n = (1 + e_dc) i_p + i_os. The offset current i_os is what a mismatch
+sample leaves in the dark, 0.77 uA sigma at tt over 30 samples (doc/model_records.rst).
 
 The tuning loop draws v_p/R_string from the replica's p input through the string and moves Vb until
 the replica output meets the tap at v_p (1 - beta). The model solves the replica's DC balance
-Ia = (1 + e_dc)(Ib + I) for its output at each gap and bisects the gap. The replica is therefore tuned at
+Ia + i_os = (1 + e_dc)(Ib + I) for its output at each gap and bisects the gap. The replica's offset
+current therefore moves every pair by i_os/I, about 1% for each 0.1 uA, while the path's own offsets
+cancel from the dark to the lit reading. The replica is therefore tuned at
 a swing of about Vx beta, 1.05 V at tt and code 16, and its chord there is about 6% below R at tt and 13%
 below it at the slow corner.
 
@@ -112,19 +115,19 @@ diffusion 0. Row model_agree holds the difference within 2%.
      - Difference
      - Vx, Va, Va - Vb (V), model and macro
    * - tt, 3.3 V, 27 C
-     - 106.389
-     - 106.247
-     - +0.134%
+     - 106.39
+     - 106.25
+     - +0.133%
      - 1.4176, 2.8467, 0.1800 and 1.4176, 2.8466, 0.1803
    * - slow, 3.0 V, -40 C
-     - 125.635
-     - 125.788
-     - -0.121%
+     - 125.64
+     - 125.79
+     - -0.122%
      - 1.5076, 3.0000, 0.1266 and 1.5076, 2.9968, 0.1267
    * - fast, 3.6 V, 125 C
-     - 95.838
+     - 95.827
      - 95.829
-     - +0.010%
+     - -0.002%
      - 1.3227, 2.6631, 0.2830 and 1.3229, 2.6630, 0.2834
 
 The figures come from `signoff sim signoff/visoran.toml model --corner tt,slow,fast -j 3` on this
@@ -168,34 +171,48 @@ the code, where the chord rises.
 Differencing mismatch over temperature
 --------------------------------------
 
-The model bench also trims receivers whose three OTRAs are mismatch samples of the otra block (fixed
-seeds 13 onwards, one deck each, the same draw at every temperature), at 27 C and 3.3 V through the trim
-procedure, and prints their DC transimpedance at -40, 27 and 125 C at the corner's supply. The pairs,
-the string and the bias stay nominal, so the spread is the differencing mismatch alone.
+The model bench also takes four receivers whose three OTRAs are mismatch samples of the otra block
+(seeds 13 to 24, one deck each, the same draw at every temperature), trims each at 27 C and 3.3 V
+through the trim procedure, and prints its DC transimpedance at -40, 27 and 125 C at the corner's
+supply. The pairs, the string and the bias stay nominal, so the spread is the differencing mismatch
+alone. The samples read e_dc of -1.33 to +1.00% and offset currents of -1.87 to +1.18 uA over the three
+corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Codes
+     - Refused by the trim
+     - Code
      - Untrimmed, code 16 (kohm)
      - Trimmed (kohm)
    * - tt
-     - 15, 14
-     - 99.88 to 103.55
-     - 97.89 to 101.31
+     - 3 of 4
+     - 12
+     - 105.69 to 106.73
+     - 99.96 to 100.99
    * - slow
-     - 9, 8
-     - 109.54 to 113.76
-     - 98.96 to 102.62
+     - 3 of 4
+     - 6
+     - 116.05 to 117.21
+     - 100.34 to 101.51
    * - fast
-     - 22, 22
-     - 90.58 to 93.50
-     - 97.69 to 100.95
+     - 3 of 4
+     - 19
+     - 95.62 to 96.59
+     - 99.52 to 100.52
 
-These are two receivers (six OTRA samples) at each corner, from the same model bench runs. They lie within the 96 to 104 kohm of zt_trimmed at every corner
-and temperature. The transistor row zt_trimmed_mismatch, which carries pair mismatch as well, reads
-97.7 to 107.4 kohm at tt.
+The figures come from the model bench runs of the comparison above. The records carry the same
+receivers and six more at each corner: 7, 8 and 7 of 10 are refused at tt, slow and fast, and the
+others trim to 97.10 to 102.78 kohm over -40 to 125 C.
+
+The refusals are the differencing error itself. An OTRA's error e_dc weighs the device current
+(ga/G times the signal), and ga/G rises as the gap falls towards the higher codes, so an error of
+-0.4% takes about 2.2% from code 8 and 3.4% from code 24. Three such OTRAs tilt Z(T), and the straight
+line through codes 8 and 24 leaves a series term of +11 to +53% of the scaled transimpedance, beyond
+the +10% that the trim procedure accepts. Of the 22 refusals in the records, 20 are such a series term,
+one is a code beyond 31 (fast) and one an output beyond the pair table at 1.5 V of swing (slow). The replica's offset current only scales every code, by i_os/I. The transistor row
+zt_trimmed_mismatch shows the same refusal, 4 of 10 samples at tt.
 
 Records
 -------
