@@ -131,7 +131,11 @@ diffusion 0. Row model_agree holds the difference within 2%.
      - 1.3227, 2.6631, 0.2830 and 1.3229, 2.6630, 0.2834
 
 The figures come from `signoff sim signoff/visoran.toml model --corner tt,slow,fast -j 3` on this
-revision. Not in the model: the tune_ota offset (the replica output sat 1.1 mV above its tap at tt in
+revision. The same bench at the other ends of the temperature range
+(`signoff sim signoff/visoran.toml model --corner slow,fast --at temp=-40,125`) read -0.334% at the slow
+corner and 125 C (115.44 against 115.83 kohm) and +0.163% at the fast corner and -40 C (114.09 against
+113.90 kohm). At the slow corner and 125 C the model gives 21.76 nA rms of input-referred noise from
+10 kHz to 5 MHz, where the noise bench's .noise of the whole macro read 21.18 nA in the sign-off run. Not in the model: the tune_ota offset (the replica output sat 1.1 mV above its tap at tt in
 the macro, about 0.1% of R), the OTRA's output impedance (18.6 ohm at 100 kHz in the otra block at tt),
 the wire loads and the injector's and tap's leakage.
 
