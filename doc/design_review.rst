@@ -133,9 +133,13 @@ Findings of the first review
      - Sign-off cost.
      - note
      - Short benches stay short.
-     - CI prints the time of the sign-off run and of each bench. The command benches share one
-       power-up transient per corner, temperature and supply, and read their points as operating
-       points or short transients from one, so the mismatch samples of the trim run in CI.
+     - CI prints the runs of each bench and the ngspice time that their logs report
+       (python3 -m benches.runtime). No run shares a result with another: each settles its own
+       macro from the levels in about 20 to 40 s, and reads its points in one transient or from an
+       operating point of that state. In bench runs of this revision a trim run takes about 80 s, a
+       loop run 75 s, a zero run 110 s and a test-mode run 50 s, but each case of the startup bench
+       takes 6 to 7 minutes and each func run about 7, because a power-up from zero rings for
+       several microseconds (listed, with the sign-off run's total).
 
 Cases of the second reading
 ---------------------------
