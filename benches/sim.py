@@ -179,16 +179,20 @@ def channelled(text):
     return re.sub(r"(?im)^(x\S+\s.*\s)mos_pair[ \t]*$", r"\1mos_pair_channel", text)
 
 
-def header(corner, temp=None, supplies=None):
+def header(corner, temp=None, supplies=None, nominal=False):
     """The corner's model lines, with the deck's own temperature and supplies.
 
     The run's comment and parameter lines are left out, and the deck states its own
-    temperature and supplies.
+    temperature and supplies. nominal drops the mismatch sections, for block runs that draw
+    their own samples.
     """
     lines = []
     for line in corner.header.read_text().splitlines():
         if line.strip().lower().startswith(("*", ".temp", ".param")):
             continue
+        if nominal:
+            line = re.sub(r"_mismatch\b", "", line)
+            line = re.sub(r"\bseed=\d+\s*", "", line)
         lines.append(line)
     lines.append(f".temp {corner.temp if temp is None else temp:g}")
     values = {"vdd": corner.vdd, "vddd": corner.vddd}

@@ -1,7 +1,7 @@
 .subckt trim_ref top tap t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b vdd vss
 
 * string
-xrtop top s0 vss rppd w=1u l=306.29u b=0 ; 59 steps down to code 0, beta 0.3029
+xrtop top s0 vss rppd w=1u l=301.6u b=0 ; 58 steps down to code 0, so that code 31 clears +20% with the heads of the step segments
 xrs0 s0 s1 vss rppd w=1u l=4.922u b=0 ; one code step, 1334.7 ohm
 xrs1 s1 s2 vss rppd w=1u l=4.922u b=0 ; one code step, 1334.7 ohm
 xrs2 s2 s3 vss rppd w=1u l=4.922u b=0 ; one code step, 1334.7 ohm

@@ -117,9 +117,18 @@ Findings of the first review
      - The OTRA differencing mismatch is multiplied by ga/G.
      - serious
      - Va follows Vx + VT + 0.75 V, large degenerated mirrors, a random budget line.
-     - Not run yet: the model that carries this line is not built. The ovd bench prints ga/G at
-       full scale: 1.76 (slow, 125 C) to 3.75 (tt, -40 C), from the bench runs before this
-       revision's sign-off.
+     - Model bench at tt, slow and fast (``signoff sim signoff/visoran.toml model --corner
+       tt,slow,fast``, before the top resistor of trim_ref was shortened): four receivers at each
+       corner, each built from three seeded mismatch samples of the otra block (seeds 13 to 24,
+       pairs, string and bias nominal), trimmed at 27 C and 3.3 V by the trim procedure and read at
+       -40, 27 and 125 C. The samples read a differencing error e_dc of -1.33 to +1.00% and offset
+       currents of -1.87 to +1.18 uA. The trim refuses 3 of 4 receivers at every corner, because
+       ga/G rises with the code, so e_dc tilts Z(T) and leaves a series term of +11 to +53% of Zc
+       against the +10% that the trim accepts; the receiver kept trims to 99.52 to 101.51 kohm.
+       Over 10 receivers (``make model-records``, doc/model_records.rst) 7, 8 and 7 are refused at
+       tt, slow and fast, and the rest trim to 97.10 to 102.78 kohm (listed with
+       zt_trimmed_mismatch). The ovd bench prints ga/G at full scale: 2.16 (tt, 125 C) to 3.75 (tt,
+       -40 C) in bench runs of this revision.
    * - R14
      - Pair mismatch needs about 400 um2 a device.
      - serious

@@ -747,6 +747,19 @@ Cause
 Fix
    The sweeps alter the ac magnitude of the break's sources in place after one operating point.
 
+Trim range short of +20%
+------------------------
+
+Symptom
+   Code 31 reached +19.976 to +19.995% of the code-16 reference at the three corners (trim_range
+   bench), against the +20% that the trim must reach.
+Cause
+   The 59-step top resistor and the 31 code steps stood in the ratio 90/75 in length, and the heads
+   of the short rppd step segments add resistance that the long top resistor does not have.
+Fix
+   The top resistor is l=301.6u instead of 306.29u, about one step shorter. Code 31 reads +20.22 to
+   +20.24% and code 0 -21.57 to -21.59% (trim_range bench at tt, slow and fast).
+
 Rows still open and their attempts
 ----------------------------------
 

@@ -153,22 +153,20 @@ fault tap_tree_msb_branch draws the nMOS of the first MSB switch on the upper ha
    * - Corner
      - Code 0
      - Code 31
-     - DC transimpedance, code 0 and 31 (model)
    * - tt
-     - -21.328%
-     - +19.995%
-     - -20.92%, +19.18%
+     - -21.588%
+     - +20.239%
    * - slow
-     - -21.308%
-     - +19.976%
-     - -21.09%, +19.43%
+     - -21.567%
+     - +20.220%
    * - fast
-     - -21.318%
-     - +19.987%
-     - -20.98%, +19.41%
+     - -21.578%
+     - +20.230%
 
-Code 31 reaches 19.98 to 20.00% at every corner, short of the specification's 20% by the heads of the
-rppd segments: the 59-step top resistor and the 31 steps have the ratio 90/75 in length only. The
+The figures come from ``signoff sim signoff/visoran.toml trim_range --corner tt,slow,fast`` with the top
+resistor at l=301.6u. With the top resistor at 59 steps (l=306.29u) code 31 reached only +19.976 to
++19.995%, because the 59-step top resistor and the 31 steps had the ratio 90/75 in length only and the
+heads of the rppd segments took the rest, so the top resistor is now about one step shorter. The
 transimpedance spans less than the reference, because the replica is tuned at a swing that grows with
 the code, where the chord rises.
 

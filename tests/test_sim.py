@@ -38,6 +38,12 @@ def test_header_takes_the_deck_temperature_and_supplies(tmp_path):
     assert ".param vdd=3.6" in text and ".param vddd=1.2" in text
 
 
+def test_nominal_header_has_no_mismatch(tmp_path):
+    text = sim.header(corner(tmp_path), nominal=True)
+    assert "mismatch" not in text and "seed" not in text
+    assert "mos_tt\n" in text and "method=gear" in text
+
+
 def test_runs_at_other_temperatures_build_the_same_deck(tmp_path):
     cold = sim.deck(corner(tmp_path, "-40"), "vx x 0 1", temp=27)
     (tmp_path / "run").mkdir(exist_ok=True)
