@@ -55,7 +55,7 @@ Va comes from a second tune_ota that buffers va_ref, a sense device of the pair 
 biased for about 0.53 V of overdrive. Va therefore follows Vx plus the threshold of a pair device.
 
 The 5-bit trim code T selects a tap with R = Rc (1 + (T - 16)/75). A code step is 1.33% of the
-mid-scale value, code 0 is -21.3% and code 31 is +20%. A five-level transmission-gate tree selects the
+mid-scale value, and the string reaches -21.6% at code 0 and +20.2% at code 31 (trim_range bench at tt, slow and fast). A five-level transmission-gate tree selects the
 tap and carries no current.
 
 Lead zero
@@ -158,7 +158,7 @@ Operation
 Normal mode
 ~~~~~~~~~~~
 
-With TEST low, TRIM holds the code that the trim procedure returned and ZSEL selects the lead zero.
+With TEST low, TRIM holds the code that the trim procedure returned and ZSEL selects the zero code.
 The pins are loaded on the next rising edge of CLK. Code 0 opens every unit, and code N connects the
 base unit and the groups of the set bits of N, so that C = (N + 1) x 0.667 pF. The nominal zero frequency
 is fz = 1/(2 pi C R) with R = 100 kohm.

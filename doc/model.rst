@@ -1,7 +1,7 @@
 Receiver model
 ==============
 
-The receiver model (model/receiver.py) gives the transimpedance against the trim code, the lead zero,
+The receiver model (model/receiver.py) gives the transimpedance against the trim code, the zero position,
 the spread from the OTRA's differencing mismatch and the input-referred noise. Its parameters are held
 in one structure, model.receiver.Parameters, which the block runs of benches/blocks.py fill at the corner
 and temperature in question. No parameter has a default: a missing, non-numeric, non-finite or
@@ -87,7 +87,7 @@ into p. To first order stage one gives R (1 + e ga/G) + Rin ga/G, and stage two
 (G + e ga)/(G - e gb). The DC transimpedance solves the same stages with the pair table's large-signal
 currents, from the dark to 10 uA.
 
-The lead zero is 1/(2 pi C R) with the zero array's capacitance at its code and R of the input pair.
+The zero sits at 1/(2 pi C R) with the zero array's capacitance at its code and R of the input pair.
 The noise density at IN is
 
 .. code-block:: text
