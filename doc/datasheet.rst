@@ -54,8 +54,8 @@ pull-up of tune_ota once Vb reaches Va, because Vb above Va turns the pairs nega
 Va comes from a second tune_ota that buffers va_ref, a sense device of the pair size on a copy of Vx,
 biased for about 0.53 V of overdrive. Va therefore follows Vx plus the threshold of a pair device.
 
-The 5-bit trim code T selects a tap with R = Rc (1 + (T - 16)/75). A code step is 1.33% of the mid-
-scale value, and the string reaches -21.6% at code 0 and +20.2% at code 31 (trim_range bench at tt,
+The 5-bit trim code T selects a tap with R = Rc (1 + (T - 16)/75). A code step is 1.33% of the
+mid-scale value, and the string reaches -21.6% at code 0 and +20.2% at code 31 (trim_range bench at tt,
 slow and fast). A five-level transmission-gate tree selects the tap and carries no current.
 
 Lead zero
