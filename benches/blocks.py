@@ -58,7 +58,7 @@ def block_deck(conditions, title, body):
 
 
 def control(*lines):
-    return "\n".join([".control", "set numdgt=12"] + list(lines) + ["rusage totalcputime", ".endc"])
+    return "\n".join([".control", "set numdgt=12"] + list(lines) + [sim.CPU_TIME, ".endc"])
 
 
 def prints(*names):

@@ -238,7 +238,7 @@ echo "inj_off_v = $&o_inj"
 echo "inj_off_na = $&inj_off_na"
 echo "delay_ns = $&delay_ns"
 echo "skew_ns = $&skew_ns"
-rusage totalcputime
+shell exec sh $ROOT/benches/cputime.sh
 .endc
 
 .end

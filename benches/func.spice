@@ -65,6 +65,6 @@ echo "vin_shift_mv = $&vin_shift_mv"
 echo "lock_mv = $&lock_mv"
 echo "swing_v = $&swing_v"
 echo "zt_kohm = $&zt_kohm"
-rusage totalcputime
+shell exec sh $ROOT/benches/cputime.sh
 .endc
 .end

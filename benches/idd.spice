@@ -24,6 +24,6 @@ tran 10n 20u 0 100n uic
 meas tran idd_a avg i(vdd) from=18u to=20u
 let idd_ma = -idd_a * 1e3
 echo "idd_ma = $&idd_ma"
-rusage totalcputime
+shell exec sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -76,6 +76,6 @@ echo "pd_fb_mv = $&pd_fb_mv"
 echo "replica_mv = $&replica_mv"
 echo "ma_tia_mv = $&ma_tia_mv"
 echo "ga_over_g = $&ga_over_g"
-rusage totalcputime
+shell exec sh $ROOT/benches/cputime.sh
 .endc
 .end

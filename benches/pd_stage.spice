@@ -65,6 +65,6 @@ echo "gain_lf = $&gain_lf"
 echo "fz_khz = $&fz_khz"
 echo "fz_nominal_khz = $&fz_nominal_khz"
 echo "fz_err_pct = $&fz_err_pct"
-rusage totalcputime
+shell exec sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -1,9 +1,9 @@
-"""ngspice time of a sign-off run, bench by bench, from the logs in its run folders.
+"""ngspice cpu time of a sign-off run, bench by bench, from the logs in its run folders.
 
 python3 -m benches.runtime FOLDER... reads every ngspice log below each FOLDER/spec/BENCH/RUN
-and prints, for each bench, its runs and the time that their ngspice processes report, then
-the total. A log of an ngspice run that reports no time is counted and named, because its
-run crashed or was cut short.
+and prints, for each bench, its runs and the cpu time that their ngspice processes printed
+(benches/cputime.sh), then the total. A log of an ngspice run that reports no time is counted
+and named, because its run crashed or was cut short.
 """
 
 import collections
@@ -11,9 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-# ngspice's "rusage totalcputime" prints the process's elapsed time, which for a
-# single-threaded run is its cpu time or more
-TIME = re.compile(r"^Total elapsed time \(seconds\) = *([0-9.eE+-]+)\s*$", re.M)
+TIME = re.compile(r"^ngspice cpu time \(s\) = *([0-9.eE+-]+)\s*$", re.M)
 NGSPICE = re.compile(r"^Circuit: ", re.M)
 
 
@@ -52,7 +50,7 @@ def collect(folders):
 
 
 def report(usage):
-    lines = [f"{'bench':12s} {'runs':>5s} {'ngspice s':>10s}"]
+    lines = [f"{'bench':12s} {'runs':>5s} {'cpu s':>10s}"]
     for bench in sorted(usage.runs):
         lines.append(f"{bench:12s} {usage.runs[bench]:5d} {usage.seconds[bench]:10.0f}")
     total = sum(usage.seconds.values())

@@ -16,7 +16,8 @@ OP_FAILURES = ("source stepping failed", "Transient op failed", "could not be si
                "Timestep too small")
 CHANNEL_SEGMENTS = 8
 LEVELS = "benches/levels.spice"
-CPU = re.compile(r"^Total elapsed time \(seconds\) = *([0-9.eE+-]+)", re.M)
+# the run's own cpu time, printed into its log
+CPU_TIME = f"shell exec sh {ROOT}/benches/cputime.sh"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -297,7 +298,7 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None
             points = [(time, levels[line]) for time, levels, _ in schedule]
             lines += [f"vline_{line} level_{line} 0 dc {points[0][1]} {_steps(points)}",
                       f"xline_{line} {line} level_{line} vddd 0 tester_pin"]
-    lines += [".control", control.strip(), "rusage totalcputime", ".endc"]
+    lines += [".control", control.strip(), CPU_TIME, ".endc"]
     return "\n".join(lines)
 
 
@@ -421,7 +422,7 @@ def decode(corner, states, name="decode"):
         for line in CONTROL_LINES + ("vddd",):
             control += [f"meas tran {line}_{index} find v({line}) at={time:.9g}",
                         f'echo "{line}_{index} = $&{line}_{index}"']
-    control += ["rusage totalcputime", ".endc"]
+    control += [CPU_TIME, ".endc"]
     wanted = [f"{line}_{index}" for index in range(len(states)) for line in CONTROL_LINES + ("vddd",)]
     text = "visoran control decode\n" + header(corner, temp=27) + "\n" + \
         (ROOT / "benches/controls.spice").read_text() + "\n".join(lines + control) + "\n.end\n"

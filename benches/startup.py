@@ -67,7 +67,7 @@ def body(case):
              "meas tran atb_low min v(atb)",
              "let low_mv = 1e3 * min(in_low, min(out_low, atb_low))",
              sim.echo(*FIGURES),
-             "rusage totalcputime",
+             sim.CPU_TIME,
              ".endc"]
     return "\n".join(lines)
 

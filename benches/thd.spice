@@ -28,6 +28,6 @@ echo "out_peak_v = $&out_peak_v"
 set wr_singlescale
 set wr_vecnames
 wrdata thd_out.txt v(out)
-rusage totalcputime
+shell exec sh $ROOT/benches/cputime.sh
 .endc
 .end

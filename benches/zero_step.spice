@@ -29,6 +29,6 @@ let step_mv = max(rise_mv, fall_mv)
 echo "rise_mv = $&rise_mv"
 echo "fall_mv = $&fall_mv"
 echo "step_mv = $&step_mv"
-rusage totalcputime
+shell exec sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -142,8 +142,8 @@ Findings of the first review
      - Sign-off cost.
      - note
      - Short benches stay short.
-     - CI prints the runs of each bench and the ngspice time that their logs report
-       (python3 -m benches.runtime). No run shares a result with another: each settles its own
+     - CI prints the runs of each bench and the ngspice cpu time that each run prints into its
+       log (python3 -m benches.runtime). No run shares a result with another: each settles its own
        macro from the levels in about 20 to 40 s, and reads its points in one transient or from an
        operating point of that state. In bench runs of this revision a trim run takes about 80 s, a
        loop run 75 s, a zero run 110 s and a test-mode run 50 s, but each case of the startup bench

@@ -2,7 +2,7 @@ import pytest
 
 from benches import runtime
 
-LOG = "Circuit: visoran {name}\nTotal elapsed time (seconds) = 1.5 \nTotal elapsed time (seconds) = {seconds} \n"
+LOG = "Circuit: visoran {name}\nngspice cpu time (s) = 1.5\nngspice cpu time (s) = {seconds}\n"
 
 
 def write(path, text):

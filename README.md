@@ -126,8 +126,9 @@ zero_step, thd and idd are plain decks that start from the levels. A power-up fr
 several microseconds (doc/failures.rst), so the startup and func benches, whose rows are about the
 power-up, are the longest runs of the sign-off.
 
-`make runtime` prints the runs of each bench of the last sign-off and the time that their ngspice
-logs report (`python3 -m benches.runtime`), which .ci/run prints too.
+Every ngspice run prints its own cpu time into its log at its end (benches/cputime.sh, from the
+process's /proc entry, because ngspice's rusage gives elapsed time only). `make runtime` adds them up
+for each bench of the last sign-off (`python3 -m benches.runtime`), and .ci/run prints the same table.
 
 ## Sign-off
 
