@@ -298,7 +298,9 @@ def receiver(params, control, diffusion=0.3, rshunt="100meg", acmag=0, held=None
             points = [(time, levels[line]) for time, levels, _ in schedule]
             lines += [f"vline_{line} level_{line} 0 dc {points[0][1]} {_steps(points)}",
                       f"xline_{line} {line} level_{line} vddd 0 tester_pin"]
-    lines += [".control", control.strip(), CPU_TIME, ".endc"]
+    # a failed operating point stops the run whatever follows, so ngspice's transient operating
+    # point after failed source stepping is cut to 2 ns instead of running for minutes
+    lines += [".control", "optran 1 1 1 1n 2n 0", control.strip(), CPU_TIME, ".endc"]
     return "\n".join(lines)
 
 
@@ -347,7 +349,8 @@ def settle(corner, params, lines, base_lines=None, temp=None, supplies=None, nam
     settles its own devices at its own temperature and supplies first. base_lines are the
     line levels of the BASE state, which holds until SWITCH.
     """
-    control = "\n".join([f"tran 10n {SETTLE:.9g} {SETTLE - SETTLE_STEP:.9g} {SETTLE_STEP:.9g} uic",
+    start = SETTLE - SETTLE_STEP if base_lines is None else SWITCH - SETTLE_STEP
+    control = "\n".join([f"tran 10n {SETTLE:.9g} {start:.9g} {SETTLE_STEP:.9g} uic",
                           "set wr_singlescale", "set wr_vecnames", "wrdata state.txt all"])
     if base_lines is None:
         body = receiver(params, control, held=lines)
@@ -360,14 +363,19 @@ def settle(corner, params, lines, base_lines=None, temp=None, supplies=None, nam
     return state_of(folder / "state.txt")
 
 
-def state_of(path):
-    """Node voltages of the last row of a wrdata record of every vector."""
+def base_state(corner, name="settle"):
+    """Node voltages of a settle run's first row, the BASE state just before the switch."""
+    return state_of(corner.folder / name / "state.txt", row=1)
+
+
+def state_of(path, row=-1):
+    """Node voltages of one row of a wrdata record of every vector, the last unless row says."""
     if not path.is_file():
         raise SimError(f"no state record {path}")
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(rows) < 2:
         raise SimError(f"{path} holds no state")
-    names, last = rows[0], rows[-1]
+    names, last = rows[0], rows[row]
     if len(names) != len(last):
         raise SimError(f"{path} holds a garbled state")
     try:
@@ -431,23 +439,43 @@ def decode(corner, states, name="decode"):
                         figures[f"vddd_{index}"]) for index in range(len(states))]
 
 
-def settled(corner, params, attempt, temp=None, supplies=None, channel=False):
+# Nodes set by the control lines get no .nodeset from the BASE state: a level-shifter latch held
+# at its old state while its input has flipped leaves Newton nowhere to go, and so does a switch
+# tree or the tap whose code has changed.
+CONTROLLED = re.compile(r"^(atb|xctl\..*|xline_.*|level_.*|(t[0-4]|zon|z[0-2]|tap|inj)"
+                        r"|xb\.xdut\.(xls_\w+\..*|c_\w+|t[0-4]b?|zonb?|z[0-2]b?|tenb?|ienb?"
+                        r"|xinj\.[st]|xtune\.xtrim\..*|xpd\.xzero\..*))$")
+
+
+def settled(corner, params, attempt, temp=None, supplies=None, channel=False, first="own"):
     """attempt(State) for one pin state: its control lines, and the run's own settled state at it.
 
     The state is settled with lumped pairs, because segmented ones stopped the first time step
     from the levels at the slow corner, and channel adds .nodeset lines for their inner nodes.
+    The operating point is sought from the state at the end of the transient ("own") and, where
+    that fails, from the BASE state before the switch, with the nodes that the lines set left
+    free ("base"); first="base" takes them in the other order.
     """
     base = dict(params, **BASE)
+
+    def state(values):
+        text = nodesets(values)
+        if channel:
+            text += "\n" + channel_nodesets(corner.netlist.read_text(), values)
+        return text
+
     if all(float(base[key]) == float(params.get(key, base[key])) for key in BASE):
         lines = decode(corner, [params])[0]
-        values = settle(corner, params, lines, temp=temp, supplies=supplies)
-    else:
-        base_lines, lines = decode(corner, [base, params])
-        values = settle(corner, params, lines, base_lines, temp, supplies)
-    text = nodesets(values)
-    if channel:
-        text += "\n" + channel_nodesets(corner.netlist.read_text(), values)
-    return attempt(State(text, lines))
+        return attempt(State(state(settle(corner, params, lines, temp=temp, supplies=supplies)), lines))
+    base_lines, lines = decode(corner, [base, params])
+    starts = {"own": settle(corner, params, lines, base_lines, temp, supplies)}
+    starts["base"] = {node: value for node, value in base_state(corner).items() if not CONTROLLED.match(node)}
+    order = ["own", "base"] if first == "own" else ["base", "own"]
+    try:
+        return attempt(State(state(starts[order[0]]), lines))
+    except SimError as error:
+        print(f"note: {error}; sought again from the {order[1]} state", file=sys.stderr)
+    return attempt(State(state(starts[order[1]]), lines))
 
 
 # a light step moves the pairs' channels under their gates, and Vb takes about 8 us to

@@ -736,6 +736,26 @@ Fix
    Not fixed. The startup and func benches keep their power-ups, because their rows are about the
    power-up. The loops are redesigned with the 100 um2 pairs in the next revision.
 
+Zero code 7 that does not settle at the fast corner
+---------------------------------------------------
+
+Symptom
+   The zero bench at the fast corner and zero code 7 (trim code 24) gave no value in the sign-off:
+   the operating point from its own settled state failed gmin and source stepping, and ngspice's
+   transient operating point that followed took 930 s and found a state with a low-frequency gain
+   of 170 from VO1 to OUT.
+Cause
+   At the end of the settling transient OUT sat at 2.0 V against 1.33 V on VO1, so the stage had
+   not settled at code 7 (the zero_step row reads 799 mV at the fast corner for the same reason),
+   and its state was no start for Newton.
+Fix
+   Where the operating point from a run's own settled state fails, it is sought once more from the
+   state before the switch to the run's pin state, with the nodes that the control lines set left
+   free (zero code 7 at the fast corner: +4.29%, zero bench). ngspice's transient operating point is
+   cut to 2 ns, because a run whose source stepping failed stops anyway. Starting every zero run
+   from the state before the switch was slower at tt (over 5 minutes for one operating point). The
+   stage's settling at code 7 stays open with zero_step.
+
 Loop bench expanding the netlist for every sweep
 ------------------------------------------------
 

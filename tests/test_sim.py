@@ -115,3 +115,53 @@ def test_a_code_change_holds_longer_than_a_light_step(tmp_path, monkeypatch):
     for index, end in enumerate(ends):
         assert f"meas tran atb_{index} avg v(atb) from={end - sim.READ:.9g} to={end:.9g}" in seen["text"]
     assert f"tran 10n {ends[-1]:.9g} 0" in seen["text"] and " uic" in seen["text"]
+
+
+def test_a_state_row_can_be_chosen(tmp_path):
+    path = state(tmp_path / "state.txt", [["time", "xb.xdut.vb"], [1.19e-5, 2.5], [2e-5, 2.6]])
+    assert sim.state_of(path, row=1) == {"xb.xdut.vb": 2.5}
+    assert sim.state_of(path) == {"xb.xdut.vb": 2.6}
+
+
+@pytest.mark.parametrize("node", ["atb", "xb.xdut.xls_t0.n1", "xb.xdut.t4b", "xb.xdut.ten", "xb.xdut.c_t4n", "tap",
+                                  "xb.xdut.xtune.xtrim.l1_0", "xb.xdut.xpd.xzero.b1", "xb.xdut.xinj.s", "xctl.x"])
+def test_nodes_set_by_the_lines_are_left_free(node):
+    assert sim.CONTROLLED.match(node)
+
+
+@pytest.mark.parametrize("node", ["xb.xdut.vb", "xb.xdut.vo1", "out", "in", "xb.xdut.xtune.tap", "xb.xdut.xtia.xamp.g1"])
+def test_analog_nodes_keep_their_nodeset_from_the_base(node):
+    assert not sim.CONTROLLED.match(node)
+
+
+def test_an_operating_point_is_sought_again_from_the_base(tmp_path, monkeypatch):
+    levels = {line: 0 for line in sim.CONTROL_LINES}
+    monkeypatch.setattr(sim, "decode", lambda corner, states, name="decode": [levels for _ in states])
+    monkeypatch.setattr(sim, "settle", lambda *args, **kwargs: {"xb.xdut.vb": 2.6, "atb": 1.0})
+    monkeypatch.setattr(sim, "base_state", lambda corner: {"xb.xdut.vb": 2.5, "atb": 0.0})
+    starts = []
+
+    def attempt(state):
+        starts.append(state.nodesets)
+        if len(starts) == 1:
+            raise sim.SimError("an operating point failed")
+        return {"x": 1.0}
+
+    assert sim.settled(corner(tmp_path), {"trim": 16, "zcode": 7}, attempt) == {"x": 1.0}
+    assert starts == [".nodeset v(xb.xdut.vb)=2.6\n.nodeset v(atb)=1", ".nodeset v(xb.xdut.vb)=2.5"]
+    starts.clear()
+    assert sim.settled(corner(tmp_path), {"trim": 16, "zcode": 7}, attempt, first="base") == {"x": 1.0}
+    assert starts == [".nodeset v(xb.xdut.vb)=2.5", ".nodeset v(xb.xdut.vb)=2.6\n.nodeset v(atb)=1"]
+
+
+def test_a_second_failure_stops_the_run(tmp_path, monkeypatch):
+    levels = {line: 0 for line in sim.CONTROL_LINES}
+    monkeypatch.setattr(sim, "decode", lambda corner, states, name="decode": [levels for _ in states])
+    monkeypatch.setattr(sim, "settle", lambda *args, **kwargs: {"xb.xdut.vb": 2.6})
+    monkeypatch.setattr(sim, "base_state", lambda corner: {"xb.xdut.vb": 2.5})
+
+    def attempt(state):
+        raise sim.SimError("an operating point failed")
+
+    with pytest.raises(sim.SimError):
+        sim.settled(corner(tmp_path), {"trim": 16, "zcode": 7}, attempt)
