@@ -343,12 +343,18 @@ def printed(path, name):
 
 # judgement as recorded
 
+# benches of the control logic, which simulate no analog netlist
+LOGIC_BENCHES = {"logic": "RTL in Icarus", "flow": "routed netlist in OpenSTA"}
+
+
 def source(run, row, values):
-    """Where a row's figures come from: the model, or the netlists of its runs."""
+    """Where a row's figures come from: the model, the logic, or the netlists of its runs."""
     if not values:
         return NOT_RUN
     if row.bench == "model":
         return "model"
+    if row.bench in LOGIC_BENCHES:
+        return LOGIC_BENCHES[row.bench]
     kinds = {}
     for value in values:
         kinds.update(netlists(run.run_folder(row.bench, value.where)))
@@ -377,6 +383,8 @@ def cells_sentence(runs, rows):
     """Which cells the runs simulated from layouts and which from schematics."""
     kinds = {}
     for row in rows:
+        if row.bench in LOGIC_BENCHES:
+            continue
         run = runs[row.config]
         for value in run.of(row.name):
             for name, kind in netlists(run.run_folder(row.bench, value.where)).items():

@@ -272,3 +272,13 @@ def test_plot_data_and_a_missing_response(tmp_path):
     (noise / "noise_density.txt").write_text("frequency inoise_spectrum\n1e4 3e-11\n6e6 9e-12\n")
     with pytest.raises(RecordError, match="does not begin with the columns"):
         datasheet.noise_curves(run)
+
+
+def test_logic_rows_name_no_analog_netlist():
+    class Row:
+        bench = "logic"
+
+    assert datasheet.source(None, Row(), [1.0]) == "RTL in Icarus"
+    Row.bench = "flow"
+    assert datasheet.source(None, Row(), [1.0]) == "routed netlist in OpenSTA"
+    assert datasheet.source(None, Row(), []) == datasheet.NOT_RUN
