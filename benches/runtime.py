@@ -1,8 +1,8 @@
 """ngspice cpu time of a sign-off run, bench by bench, from the logs in its run folders.
 
-python3 -m benches.runtime FOLDER... reads every ngspice log below each FOLDER/spec/BENCH/RUN
-and prints, for each bench, its runs and the cpu time that their ngspice processes printed
-(benches/cputime.sh), then the total. A log of an ngspice run that reports no time is counted
+python3 -m benches.runtime FOLDER... finds every ngspice log below each FOLDER/spec/BENCH/RUN
+and prints, for each bench, its runs and the cpu time that each ngspice process wrote beside its
+log (cputime.txt, from benches/cputime.sh), then the total. A log without that time is counted
 and named, because its run crashed or was cut short.
 """
 
@@ -41,7 +41,8 @@ def collect(folders):
                 text = log.read_text(errors="replace")
                 if not NGSPICE.search(text):
                     continue
-                seconds = log_seconds(text)
+                record = log.parent / "cputime.txt"
+                seconds = log_seconds(record.read_text()) if record.is_file() else None
                 if seconds is None:
                     usage.untimed[bench].append(str(log))
                 else:

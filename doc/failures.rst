@@ -756,6 +756,20 @@ Fix
    from the state before the switch was slower at tt (over 5 minutes for one operating point). The
    stage's settling at code 7 stays open with zero_step.
 
+CPU-time line splitting a printed figure
+----------------------------------------
+
+Symptom
+   In the sign-off run of 533b810 the model bench gave no value at tt and at the slow corner:
+   "printed no value for ia_20_6", whose log line read "ia_20_" and, two lines later, "6 = ...".
+Cause
+   Each run printed its cpu time through a shell command that wrote to ngspice's output, and
+   ngspice's output is buffered, so the line landed in the middle of a printed figure.
+Fix
+   The shell command writes the cpu time to cputime.txt in the run's folder, and the runtime table
+   reads it from there. ngspice's own rusage was not used, because it reports elapsed time only,
+   which a loaded machine doubles.
+
 Loop bench expanding the netlist for every sweep
 ------------------------------------------------
 

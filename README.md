@@ -30,53 +30,63 @@ reference through a test mode.
 
 The proportional-derivative stage's leaf cells (the OTRA, the triode pair and the zero array) are
 drawn in Magic (layout/, doc/layout.rst), and every bench simulates their extracted netlists, so the
-three OTRAs and every pair are extracted; the tuning loop's other cells, the bias, the injector and
-the control side are schematics with junction areas and estimated wire loads. No figure comes from
-the model. The figures below come from the sign-off run of this revision (`.ci/run` on a fresh
-clone, signoff 3654 s on 8 cores for the macro and 35 s for the drawn stage), which gave the same
-figures as the bench runs made before it, at its corners: tt, 3.3 V, 27 C; slow, ss, 3.0 V, -40 C,
-rppd and cmim at wcs; fast, ff, 3.6 V, 125 C, bcs; each at -40 and 125 C where the row asks. Rows
-still open are listed in signoff/pending.
+three OTRAs and every pair are extracted. The tuning loop's other cells, the bias, the injector and
+the control side are schematics with junction areas and estimated wire loads. Only the model_agree
+row and the trim_range rows come from the model and its block runs. The figures below come from the
+sign-off run of this revision (`.ci/run` on a fresh clone of 533b810 beside shared, signoff 3483 s
+on 8 cores for the macro and 34 s for the drawn stage, 7.58 h of ngspice cpu time), at its corners:
+tt, 3.3 V, 27 C; slow, ss, 3.0 V, -40 C, rppd and cmim at wcs; fast, ff, 3.6 V, 125 C, bcs; each at
+-40 and 125 C where the row asks. That run ended SIGNOFF FAIL for one reason: in two of the three
+model runs a cpu-time line written into the log split a printed figure (doc/failures.rst), which the
+next commits mend, and model_agree is quoted from the bench runs named in its row. The datasheet's
+tables (doc/datasheet.rst) are generated from the same run. Rows still open are listed in
+signoff/pending.
 
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
-| whole receiver at tt: transimpedance | 90 to 110 kohm | 99.74 kohm | func, tt | met |
-| whole receiver: output swing | 0.8 to 1.2 V | 0.918 to 1.102 V | func, fast and slow | met |
-| DC transimpedance after trim | 96 to 104 kohm | 99.28 to 101.45 kohm | trim, every corner at -40, 27, 125 C | met |
-| untrimmed transimpedance (stretch) | 80 to 120 kohm | 90.0 to 111.5 kohm | trim, slow 125 C highest | printed |
-| test-mode against bench source | within 1.5% | -0.33 to -0.06% | testmode, 30 mismatch samples | met |
-| lead zero against nominal, codes 1 to 7 | within 15% | -29.1 to +4.3% | zero, slow lowest | open |
-| -3 dB bandwidth, zero off | 5 MHz or more | 8.06 to 14.05 MHz | ac, slow -40 C lowest | met |
-| input-referred noise, 10 kHz to 5 MHz | 8 nA rms or less | 21.18 nA rms | noise, slow 125 C | open |
-| least triode overdrive at full scale | 150 mV or more | 216.8 mV | ovd, slow 125 C, first pair | met |
-| VDD current, dark, code 16 | 1.5 mA or less | 1.247 mA | idd, tt | met |
-| phase margin, first OTRA | 55 degrees or more | 21.8 degrees least | loop, slow -40 C, dark, code 7 | open |
-| phase margin, second OTRA | 55 degrees or more | 18.9 degrees least | loop, fast 125 C, dark, code 0 | open |
-| phase margin, replica OTRA | 55 degrees or more | 50.2 degrees least | loop, slow -40 C, dark, code 7 | open |
-| phase margin, tuning loop | 55 degrees or more | 47.6 degrees least | loop, slow -40 C, 10 uA, code 7 | open |
-| Vb settling from a supply ramp | 20 us or less | 8.52 to 11.92 us | startup, slow 125 C highest | met |
-| THD at 0.5 V peak, 100 kHz (stretch) | -46 dBc or less | -38.1 to -29.3 dBc | thd, slow highest | printed |
+| whole receiver at tt: transimpedance | 90 to 110 kohm | 98.37 kohm | func, tt | met |
+| whole receiver: output swing | 0.8 to 1.2 V | 0.906 to 1.084 V | func, fast and slow | met |
+| DC transimpedance after trim | 96 to 104 kohm | 99.25 to 101.4 kohm | trim, every corner at -40, 27, 125 C | met |
+| untrimmed transimpedance (stretch) | 80 to 120 kohm | 88.86 to 109.9 kohm | trim, fast -40 C and slow 125 C | printed |
+| test-mode against bench source | within 1.5% | -1.465 to -0.057% | testmode, 30 mismatch samples, slow sample 1 lowest | met |
+| lead zero against nominal, codes 1 to 7 | within 15% | -29.03 to +4.29% | zero, slow code 1 lowest | open |
+| -3 dB bandwidth, zero off | 5 MHz or more | 8.33 to 14.23 MHz | ac, slow -40 C lowest | met |
+| input-referred noise, 10 kHz to 5 MHz | 8 nA rms or less | 21.16 nA rms | noise, slow 125 C | open |
+| least triode overdrive at full scale | 150 mV or more | 213.5 mV | ovd, slow 125 C, first pair | met |
+| VDD current, dark, code 16 | 1.5 mA or less | 1.246 mA | idd, tt | met |
+| phase margin, first OTRA | 55 degrees or more | 21.93 degrees least | loop, slow -40 C, dark, code 7 | open |
+| phase margin, second OTRA | 55 degrees or more | 17.23 degrees least | loop, fast 125 C, dark, code 0 | open |
+| phase margin, replica OTRA | 55 degrees or more | 49.62 degrees least | loop, slow -40 C, dark, code 7 | open |
+| phase margin, tuning loop | 55 degrees or more | 47.70 degrees least | loop, slow -40 C, 10 uA, code 7 | open |
+| Vb settling from a supply ramp | 20 us or less | 8.52 to 11.94 us | startup, slow 125 C highest | met |
+| THD at 0.5 V peak, 100 kHz (stretch) | -46 dBc or less | -38.65 to -30.08 dBc | thd, slow highest | printed |
+| model against transistors, mid-band transimpedance | within 2% | +0.138% at tt, -0.120% slow, -0.002% fast | model, bench runs (`signoff sim ... model`), model figure | met |
+| logic bench failures, checks, unknown outputs after reset | 0, 512 or more, 0 | 0, 512, 0 | logic, Icarus | met |
+| OpenROAD flow: violations, setup and hold slack at slow and fast | 0, 0 ns or more | 0; 14.62 and 0.355 ns slow, 15.33 and 0.122 ns fast | flow, routed rx_ctrl | met |
 
 Rows of the project's own, in signoff/visoran.toml and signoff/pd_stage.toml:
 
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
-| trimmed transimpedance of 10 mismatch samples at -40, 27 and 125 C | 96 to 104 kohm | 97.7 to 107.4 kohm in 6 samples, 4 refused by the trim procedure | trim, tt | open |
-| zero-code step, 0 to 7 in the dark | 20 mV or less | 41.2 to 780 mV | zero_step, slow and fast | open |
+| trimmed transimpedance of 10 mismatch samples at -40, 27 and 125 C | 96 to 104 kohm | 97.75 to 107.32 kohm in 6 samples, 4 refused by the trim procedure | trim, tt | open |
+| zero-code step, 0 to 7 in the dark | 20 mV or less | 41.1 to 799 mV | zero_step, slow and fast | open |
+| trim reference at code 0 and 31 against code 16 | -20% or less, +20% or more | -21.59 to -21.57%, +20.22 to +20.24% | trim_range, model block runs | met |
 | Va above Vb after the VDD ramp | 0 mV or more | 1.39 mV least | startup, slow -40 C | met |
 | IREF pin, with IREF ahead of or after VDD | 1.1 V or less | 1.055 V most | startup, slow -40 C | met |
-| lead zero of the drawn stage at code 4, pairs at 100 kohm | within 15% | -13.2% least | stage (pd_stage.toml), slow | met |
+| lead zero of the drawn stage at code 4, pairs at 100 kohm | within 15% | -11.10% least | stage (pd_stage.toml), slow | met |
 
 The control block's own rows (IREF pin 0.900 to 1.051 V, injector -0.107 to -0.089% and -0.203 to
 +0.008% over 10 mismatch samples, shunt 0.095% most, tap 5.60 kohm least, clamp leakage 0.077 nA
-most, code path) are met in the same run. The drawn stage passes the kit's DRC with no error,
-netgen LVS and capacitance extraction (`signoff run signoff/pd_stage.toml`: SIGNOFF PASS, both
-planted faults caught), and the project's own LU.b and wide-metal script finds no violation in the
+most, code path) are met in the same run, and both planted faults of each configuration are caught
+(inj_not_inverted and tap_tree_msb_branch in visoran.toml, zero_bits_reversed and tie_bar_low in
+pd_stage.toml). The drawn stage passes the kit's DRC with no error, netgen LVS and capacitance
+extraction (SIGNOFF PASS), and the project's own LU.b and wide-metal script finds no violation in the
 three cells (`make rules`).
 
-The 8.1 MHz bandwidth comes with loops of little margin: the ac bench read up to 18.3 dB of peaking
-at the fast corner and 125 C. The pairs' channel lag, the trade between bandwidth and margin, and
-the attempts on each open row are in doc/failures.rst.
+The 8.3 MHz bandwidth comes with loops of little margin. The pairs' channel lag, the trade between
+bandwidth and margin, and the attempts on each open row are in doc/failures.rst. The sign-off's
+ngspice time is listed too (ngspice_time): the power-ups of the startup and func benches ring and
+take 4.4 h of the 7.58 h.
 
 ## Use
 
@@ -145,7 +155,7 @@ reasons in signoff/pending, which CI prints.
 | rtl, tb | rx_ctrl and its Icarus benches |
 | flow | rx_ctrl through the kit's stock OpenROAD flow |
 | layout | the Magic scripts of the drawn cells, the rule script, the layout picture's generator |
-| model | the trim procedure |
+| model | the trim procedure and the receiver model |
 | tests | pytest, and the planted faults (tests/faults) |
 | signoff | configuration, locked limits, pending list |
 | doc | datasheet and its generator, design review, failure notes, layout notes and picture |
