@@ -142,13 +142,13 @@ Findings of the first review
      - Sign-off cost.
      - note
      - Short benches stay short.
-     - CI prints the runs of each bench and the ngspice cpu time that each run prints into its
+     - CI prints the runs of each bench and the ngspice cpu time that each run writes beside its
        log (python3 -m benches.runtime). No run shares a result with another: each settles its own
        macro from the levels in about 20 to 40 s, and reads its points in one transient or from an
-       operating point of that state. In bench runs of this revision a trim run takes about 80 s, a
-       loop run 75 s, a zero run 110 s and a test-mode run 50 s, but each case of the startup bench
-       takes 6 to 7 minutes and each func run about 7, because a power-up from zero rings for
-       several microseconds (listed, with the sign-off run's total).
+       operating point of that state. In the sign-off run of 533b810 a trim run took 78 s of
+       ngspice cpu time, a loop run 60 s, a zero run 80 s and a test-mode run 37 s, but each case
+       of the startup bench 413 s and each func run 375 s, because a power-up from zero rings for
+       several microseconds: 7.58 h in all, 4.44 h of it in the power-ups (listed as ngspice_time).
 
 Cases of the second reading
 ---------------------------

@@ -38,7 +38,8 @@ on 8 cores for the macro and 34 s for the drawn stage, 7.58 h of ngspice cpu tim
 tt, 3.3 V, 27 C; slow, ss, 3.0 V, -40 C, rppd and cmim at wcs; fast, ff, 3.6 V, 125 C, bcs; each at
 -40 and 125 C where the row asks. That run ended SIGNOFF FAIL for one reason: in two of the three
 model runs a cpu-time line written into the log split a printed figure (doc/failures.rst), which the
-next commits mend, and model_agree is quoted from the bench runs named in its row. The datasheet's
+next commits mend, and model_agree is quoted from the sign-off run of 3d6d32e before it, whose
+model, trim_ref and benches of the model are the same. The datasheet's
 tables (doc/datasheet.rst) are generated from the same run. Rows still open are listed in
 signoff/pending.
 
@@ -60,7 +61,7 @@ signoff/pending.
 | phase margin, tuning loop | 55 degrees or more | 47.70 degrees least | loop, slow -40 C, 10 uA, code 7 | open |
 | Vb settling from a supply ramp | 20 us or less | 8.52 to 11.94 us | startup, slow 125 C highest | met |
 | THD at 0.5 V peak, 100 kHz (stretch) | -46 dBc or less | -38.65 to -30.08 dBc | thd, slow highest | printed |
-| model against transistors, mid-band transimpedance | within 2% | +0.138% at tt, -0.120% slow, -0.002% fast | model, bench runs (`signoff sim ... model`), model figure | met |
+| model against transistors, mid-band transimpedance | within 2% | +0.138% at tt, -0.120% slow, -0.002% fast | model, sign-off run of 3d6d32e, model figure | met |
 | logic bench failures, checks, unknown outputs after reset | 0, 512 or more, 0 | 0, 512, 0 | logic, Icarus | met |
 | OpenROAD flow: violations, setup and hold slack at slow and fast | 0, 0 ns or more | 0; 14.62 and 0.355 ns slow, 15.33 and 0.122 ns fast | flow, routed rx_ctrl | met |
 
