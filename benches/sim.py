@@ -447,14 +447,14 @@ CONTROLLED = re.compile(r"^(atb|xctl\..*|xline_.*|level_.*|(t[0-4]|zon|z[0-2]|ta
                         r"|xinj\.[st]|xtune\.xtrim\..*|xpd\.xzero\..*))$")
 
 
-def settled(corner, params, attempt, temp=None, supplies=None, channel=False, first="own"):
+def settled(corner, params, attempt, temp=None, supplies=None, channel=False):
     """attempt(State) for one pin state: its control lines, and the run's own settled state at it.
 
     The state is settled with lumped pairs, because segmented ones stopped the first time step
     from the levels at the slow corner, and channel adds .nodeset lines for their inner nodes.
-    The operating point is sought from the state at the end of the transient ("own") and, where
-    that fails, from the BASE state before the switch, with the nodes that the lines set left
-    free ("base"); first="base" takes them in the other order.
+    Where the operating point from the state at the end of the transient fails (zero code 7
+    rings at the fast corner), it is sought once more from the BASE state before the switch,
+    with the nodes that the lines set left free.
     """
     base = dict(params, **BASE)
 
@@ -468,14 +468,13 @@ def settled(corner, params, attempt, temp=None, supplies=None, channel=False, fi
         lines = decode(corner, [params])[0]
         return attempt(State(state(settle(corner, params, lines, temp=temp, supplies=supplies)), lines))
     base_lines, lines = decode(corner, [base, params])
-    starts = {"own": settle(corner, params, lines, base_lines, temp, supplies)}
-    starts["base"] = {node: value for node, value in base_state(corner).items() if not CONTROLLED.match(node)}
-    order = ["own", "base"] if first == "own" else ["base", "own"]
+    values = settle(corner, params, lines, base_lines, temp, supplies)
     try:
-        return attempt(State(state(starts[order[0]]), lines))
+        return attempt(State(state(values), lines))
     except SimError as error:
-        print(f"note: {error}; sought again from the {order[1]} state", file=sys.stderr)
-    return attempt(State(state(starts[order[1]]), lines))
+        print(f"note: {error}; sought again from the state before the switch", file=sys.stderr)
+    values = {node: value for node, value in base_state(corner).items() if not CONTROLLED.match(node)}
+    return attempt(State(state(values), lines))
 
 
 # a light step moves the pairs' channels under their gates, and Vb takes about 8 us to

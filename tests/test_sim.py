@@ -149,9 +149,6 @@ def test_an_operating_point_is_sought_again_from_the_base(tmp_path, monkeypatch)
 
     assert sim.settled(corner(tmp_path), {"trim": 16, "zcode": 7}, attempt) == {"x": 1.0}
     assert starts == [".nodeset v(xb.xdut.vb)=2.6\n.nodeset v(atb)=1", ".nodeset v(xb.xdut.vb)=2.5"]
-    starts.clear()
-    assert sim.settled(corner(tmp_path), {"trim": 16, "zcode": 7}, attempt, first="base") == {"x": 1.0}
-    assert starts == [".nodeset v(xb.xdut.vb)=2.5", ".nodeset v(xb.xdut.vb)=2.6\n.nodeset v(atb)=1"]
 
 
 def test_a_second_failure_stops_the_run(tmp_path, monkeypatch):
