@@ -20,7 +20,7 @@ xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 held_lines
 * idle current from a transient, because a failed operating point would pass as one
 .control
 save i(vdd) v(out)
-tran 10n 20u 0 100n uic
+tran 10n 20u 0 100n
 meas tran idd_a avg i(vdd) from=18u to=20u
 let idd_ma = -idd_a * 1e3
 echo "idd_ma = $&idd_ma"

@@ -1,12 +1,14 @@
 """Loop gain of the four feedback loops by Tian's double injection."""
 
+import re
+
 from benches import sim
 
 # parent, instance, terminal, and whether that instance drives the break (else it is fed by it)
 BREAKS = {
     "tia": ("cells/tia.spice", "xfb", 0, False),
     "pd": ("cells/pd_stage.spice", "xfb", 0, False),
-    "replica": ("cells/tune_loop.spice", "xpair", 0, False),
+    "replica": ("cells/tune_loop.spice", "xrep", 2, True),
     "tune": ("cells/tune_loop.spice", "xotab", 2, True),
 }
 
@@ -50,11 +52,34 @@ def ports(text):
     raise sim.SimError("no .subckt line in a parent")
 
 
+SCOPES = {"tia": "xb.xdut.xtia", "pd": "xb.xdut.xpd", "replica": "xb.xdut.xtune", "tune": "xb.xdut.xtune"}
+
+
 def hierarchical(loop, node, parent_ports):
     """Flattened names of the fed node and the break source; a port takes the macro's net name."""
-    scope = {"tia": "xb.xdut.xtia", "pd": "xb.xdut.xpd", "replica": "xb.xdut.xtune", "tune": "xb.xdut.xtune"}[loop]
+    scope = SCOPES[loop]
     net = f"xb.xdut.{node}" if node in parent_ports else f"{scope}.{node}"
     return net, f"v.{scope}.vbrk_{loop}"
+
+
+def break_nodesets(nodesets, nodes, texts):
+    """.nodeset lines that start each break's own node at the level of the node it was cut from.
+
+    Newton failed from a settled state with the replica's break at the otra output and
+    that node left at zero.
+    """
+    levels = dict(re.findall(r"(?m)^\.nodeset v\((\S+)\)=(\S+)$", nodesets))
+    lines = []
+    for loop in BREAKS:
+        text = texts[BREAKS[loop][0]]
+        source = re.search(rf"(?m)^vbrk_{loop} (\S+) (\S+) ", text)
+        if not source:
+            raise sim.SimError(f"no break source of the {loop} loop")
+        cut = next(node for node in source.groups() if node != f"brk_{loop}")
+        net = hierarchical(loop, cut, ports(text))[0]
+        if net in levels:
+            lines.append(f".nodeset v({SCOPES[loop]}.brk_{loop})={levels[net]}")
+    return "\n".join(lines)
 
 
 def margin(loop, first, second, node, source):
@@ -122,7 +147,8 @@ def main():
     wanted = [f"phase_{loop}_deg" for loop in BREAKS] + [f"fu_{loop}_mhz" for loop in BREAKS]
 
     def attempt(state):
-        body = injections + state.nodesets + "\n" + sim.receiver(params, control(nodes, texts), held=state.lines)
+        body = injections + state.nodesets + "\n" + break_nodesets(state.nodesets, nodes, texts) + "\n" + \
+            sim.receiver(params, control(nodes, texts), held=state.lines)
         text = sim.deck(corner, body, title="visoran loop gain", parents=texts, channel=True)
         return sim.run(corner, "loop", text, wanted)
 

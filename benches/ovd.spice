@@ -19,7 +19,7 @@ xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 held_lines
 
 * threshold sense: a device of the pair's size at 100 nA x W/L, its source held at the pair's
 * level and its bulk at vss, because a device's own vth misses the body effect at vx
-.param pair_w=12.65u pair_l=31.6u
+.param pair_w=6.32u pair_l=15.8u
 .subckt vt_sense gate s vdd vss params: w=1u l=1u
 isense vdd gate {100n * w / l}
 xm gate gate s vss sg13_hv_nmos w={w} l={l} ng=1 as={w * 0.34u} ad={w * 0.34u} ps={2 * (w + 0.34u)} pd={2 * (w + 0.34u)}
@@ -37,7 +37,7 @@ xsreplica g_replica s_replica vdd 0 vt_sense w={pair_w} l={pair_l}
 .control
 save v(in) v(out) v(xb.xdut.vo1) v(xb.xdut.vx) v(xb.xdut.va) v(xb.xdut.vb) v(xb.xdut.xpd.n) v(xb.xdut.xpd.p)
 save v(xb.xdut.xtune.rp) v(g_tia) v(g_pd_in) v(g_pd_fb) v(g_replica)
-tran 10n 30u 0 100n uic
+tran 10n 30u 0 100n
 meas tran va_v avg v(xb.xdut.va) from=29.5u to=30u
 meas tran vb_v avg v(xb.xdut.vb) from=29.5u to=30u
 meas tran vx_v avg v(in) from=29.5u to=30u

@@ -350,7 +350,7 @@ def settle(corner, params, lines, base_lines=None, temp=None, supplies=None, nam
     line levels of the BASE state, which holds until SWITCH.
     """
     start = SETTLE - SETTLE_STEP if base_lines is None else SWITCH - SETTLE_STEP
-    control = "\n".join([f"tran 10n {SETTLE:.9g} {start:.9g} {SETTLE_STEP:.9g} uic",
+    control = "\n".join([f"tran 10n {SETTLE:.9g} {start:.9g} {SETTLE_STEP:.9g}",
                           "set wr_singlescale", "set wr_vecnames", "wrdata state.txt all"])
     if base_lines is None:
         body = receiver(params, control, held=lines)
@@ -508,7 +508,7 @@ def step_points(corner, states, probes, name="steps", temp=None, supplies=None, 
         time += hold
         ends.append(time)
     control = ["save " + " ".join(f"v({probe})" for probe in probes),
-               f"tran 10n {ends[-1]:.9g} 0 {SETTLE_STEP:.9g} uic"]
+               f"tran 10n {ends[-1]:.9g} 0 {SETTLE_STEP:.9g}"]
     labels = []
     for index, end in enumerate(ends):
         for probe in probes:

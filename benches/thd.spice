@@ -20,7 +20,7 @@ xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 held_lines
 
 .control
 save v(out)
-tran 20n 80.02u 40u 20n uic
+tran 20n 80.02u 40u 20n
 meas tran out_max max v(out)
 meas tran out_min min v(out)
 let out_peak_v = (out_max - out_min) / 2

@@ -19,7 +19,7 @@ xctl t0 t1 t2 t3 t4 zon z0 z1 z2 tap inj vddd 0 stepped_lines at=20u a_zon=1 a_z
 
 .control
 save v(out)
-tran 10n 24u 0 100n uic
+tran 10n 24u 0 100n
 meas tran out_before avg v(out) from=19u to=20u
 meas tran out_high max v(out) from=20u to=24u
 meas tran out_low min v(out) from=20u to=24u

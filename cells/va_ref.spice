@@ -7,6 +7,6 @@ xn1 dn dn vss vss sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68
 xn2 vs dn vss vss sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches xn1
 
 * sense device, the pair's w and l so it carries the pair's threshold
-xms vdd va vs vss sg13_hv_nmos w=12.65u l=31.6u ng=1 as=4.301p ad=4.301p ps=25.98u pd=25.98u ; pair device, bulk at vss
+xms vdd va vs vss sg13_hv_nmos w=6.32u l=15.8u ng=1 as=2.149p ad=2.149p ps=13.32u pd=13.32u ; pair device, bulk at vss
 
 .ends va_ref

@@ -1,11 +1,11 @@
 .subckt visoran in out atb iref vdd vss vddd c_t0 c_t1 c_t2 c_t3 c_t4 c_zon c_z0 c_z1 c_z2 c_tap c_inj
 
 * signal path
-xtia in vo1 va vb ib1 vdd vss tia
-xpd vo1 out va vb ib2 zon z0 z1 z2 zonb z0b z1b z2b vdd vss pd_stage
+xtia in vo1 vas vbs ib1 vdd vss tia
+xpd vo1 out vas vbs ib2 zon z0 z1 z2 zonb z0b z1b z2b vdd vss pd_stage
 
 * tuning, bias, test
-xtune va vb vx ib3 ib4 ib5 ib6 t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b vdd vss tune_loop
+xtune va vb vas vbs vx ib3 ib4 ib5 ib6 t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b vdd vss tune_loop
 xbias vgn vcn vx ib1 ib2 ib3 ib4 ib5 ib6 vdd vss bias
 xinj iref in out atb ien ienb ten tenb vgn vcn vdd vss test_inj
 
@@ -32,6 +32,8 @@ cw_vo1 vo1 vss 40f
 cw_out out vss 40f
 cw_va va vss 60f
 cw_vb vb vss 60f
+cw_vas vas vss 60f
+cw_vbs vbs vss 60f
 cw_vx vx vss 20f
 cw_vgn vgn vss 20f
 cw_vcn vcn vss 20f

@@ -74,3 +74,21 @@ def test_margin_of_a_known_loop(tmp_path):
 @pytest.mark.parametrize("phase, margin", [(-120, 60), (245, 65), (-115, 65), (-200, -20), (-480, 60), (30, 210)])
 def test_margin_from_any_unwrapped_phase(phase, margin):
     assert loop.phase_margin(phase) == pytest.approx(margin)
+
+
+def test_break_node_starts_at_the_level_it_was_cut_from():
+    texts, nodes = loop.instrumented(None)
+    nodesets = ".nodeset v(xb.xdut.xtune.rout)=0.33\n.nodeset v(xb.xdut.vo1)=1.2\n.nodeset v(xb.xdut.vb)=2.4"
+    lines = loop.break_nodesets(nodesets, nodes, texts).splitlines()
+    assert ".nodeset v(xb.xdut.xtune.brk_replica)=0.33" in lines
+    assert ".nodeset v(xb.xdut.xtia.brk_tia)=1.2" in lines
+    assert ".nodeset v(xb.xdut.xtune.brk_tune)=2.4" in lines
+    assert not any("brk_pd" in line for line in lines)
+
+
+def test_break_without_its_source_is_refused():
+    texts, nodes = loop.instrumented(None)
+    path = loop.BREAKS["tia"][0]
+    texts[path] = texts[path].replace("vbrk_tia", "vgone_tia")
+    with pytest.raises(SimError, match="no break source of the tia loop"):
+        loop.break_nodesets("", nodes, texts)

@@ -114,7 +114,7 @@ def test_a_code_change_holds_longer_than_a_light_step(tmp_path, monkeypatch):
             sim.SETTLE + 2 * sim.HOLD + sim.CODE_HOLD]
     for index, end in enumerate(ends):
         assert f"meas tran atb_{index} avg v(atb) from={end - sim.READ:.9g} to={end:.9g}" in seen["text"]
-    assert f"tran 10n {ends[-1]:.9g} 0" in seen["text"] and " uic" in seen["text"]
+    assert f"tran 10n {ends[-1]:.9g} 0" in seen["text"] and " uic" not in seen["text"]
 
 
 def test_a_state_row_can_be_chosen(tmp_path):
