@@ -25,6 +25,7 @@ Signal path
                                                         Rf pair from OUT: Ma->n, Mb->p
      tune_loop: replica OTRA, replica pair, trim_ref, tune_ota --> Vb
                 va_ref and a second tune_ota --> Va
+                Va, Vb through 5 kohm --> vas, vbs, the gates of the path's pairs
 
 The photodiode anode is at VSS and its cathode at IN, so the photocurrent leaves IN. Two operational
 transresistance amplifiers (OTRAs, cell otra) form the path. Each has a regulated current-differencing
@@ -39,7 +40,8 @@ MOS-C OTRA technique of "Single OTRA based PD controllers", section 2.2. Ma has 
 gate Vb, and the pair passes the difference current G (V - Vx) with G = K (Va - Vb). The even-order
 terms of the two devices cancel in the current differencing of the OTRA. A feedback pair (R1, Rf and
 the replica) has Ma on the n input, and the input pair of OTRA2 has Ma on the p input. Each device is
-w=12.65u l=31.6u (400 um2, W/L 0.4).
+w=6.32u l=15.8u (100 um2, W/L 0.4). A triode channel is a distributed RC line, and at this length its
+lag stays a few degrees at the loops' crossovers.
 
 Tuning loop and trim reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -49,7 +51,14 @@ runs from the p input of the replica to VSS and draws the full-scale 10 uA from 
 Vb until the replica output equals the string tap that the trim code selects. The replica resistance
 then equals the resistance of the string above the tap, whatever Vx is, and the pairs of the path share
 Va and Vb with the replica and take the same resistance. A 10.7 pF cap_cmim holds Vb. A clamp sinks the
-pull-up of tune_ota once Vb reaches Va, because Vb above Va turns the pairs negative.
+pull-up of tune_ota once Vb reaches Va, because Vb above Va turns the pairs negative. A 0.1 pF
+capacitor across the replica pair keeps the replica loop at 77 degrees or more.
+
+The three pairs of the path take their gates from slave lines (vas and vbs), which follow Va and Vb
+through 5 kohm and are held by 30 and 34 pF of nMOS gate. The channel of each pair couples VO1 or OUT
+into its gates, and at full scale a change of Va - Vb moves the pair current, so the slave lines keep
+that coupling off the lines that the OTAs and the replica share. The Vb line is the more heavily
+loaded one, so that Vb trails Va while the supply comes up.
 
 Va comes from a second tune_ota that buffers va_ref, a sense device of the pair size on a copy of Vx,
 biased for about 0.53 V of overdrive. Va therefore follows Vx plus the threshold of a pair device.

@@ -221,3 +221,21 @@ Cases of the reading after the first cut
        degrees or more in the loop runs made, with the regulation loop as it was (0.34 pF on the
        supply gates, the best of 0.04 to 0.6 pF for the lit gain margin), and read 24.7 nA. No
        sign-off bench prints the regulation loops yet.
+
+Cases found in the drawn revision
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - D1
+     - At 10 uA, VO1 and OUT modulate shared Va, Vb through pair gates: 0.99 MHz.
+     - serious
+     - Slave gate lines (5 kohm, 30 and 34 pF), 100 um2 pairs, 0.18 pF Miller.
+     - bandwidth_full_scale: 5.30 MHz least (sign-off run of 31c50b6).

@@ -533,7 +533,10 @@ Cause
    about 20 to 25 degrees at 3 MHz. Doubling the output pull-up gained 0.2 to 1.4 degrees, and 60 uA
    of standing supply current gained 9 degrees at 25.6 nA of noise.
 Fix
-   Tried on a separate cut and not taken (the last entry gives why): 0.43 pF of Miller capacitance
+   The pairs are 100 um2 a device and the slave lines keep the path's coupling off Va and Vb
+   (bandwidth against loop margin, and the notch at full scale, below). The dark margins at code 0
+   are then 52.9 to 67.4 degrees (loop bench, sign-off run of 31c50b6). Earlier, and not taken (the entry on the
+   recompensated cells gives why): 0.43 pF of Miller capacitance
    with a 44 kohm nulling resistor, whose zero near 8 MHz cancels the OTRA's own excess phase, put
    the crossover at 2.5 to 5.4 MHz. That cut read 56.2 to 87.0 degrees on every loop in the runs made
    (loop bench: tt -40 C dark code 7, tt 125 C dark code 7, slow -40 C dark code 7, slow 125 C dark
@@ -629,8 +632,13 @@ Cause
    the square of frequency, with the pair's gate area and with ga/G, and the 400 um2 of each device
    is what the pair mismatch budget asks for.
 Fix
-   Not fixed. Smaller pairs trade the lag against mismatch, and a larger overdrive of Ma (Va nearer
-   VDD) is not available at 3.0 V.
+   The pairs are 100 um2 a device (w=6.32u l=15.8u, W/L 0.4), whose lag is a sixteenth of the
+   400 um2 devices' at the same W/L, and the Miller capacitor of the OTRA is 0.18 pF (11 um square)
+   instead of 0.22 pF. With the slave lines of the next entry, every dark response at code 16 is flat
+   within 3.5 dB (7.6 to 19.0 MHz, ac, sign-off run of 31c50b6), and the loops of the TIA and the PD stage hold
+   55 degrees except at zero code 7 and in the dark at the fast corner and 125 C (listed). With the
+   pairs at 100 um2 and the capacitor left at 0.22 pF the slow corner read 3.6 MHz at 10 uA; at
+   0.17 pF the dark response peaked by 7.4 dB at the fast corner and 125 C.
 
 Overdrive read from unsettled sense gates
 -----------------------------------------
@@ -690,7 +698,7 @@ Cause
    decode and the trim readings.
 Fix
    Every run settles its own macro. The settling transient starts from the macro's levels
-   (benches/levels.spice, .ic values with uic), holds the run's own trim code with the zero and
+   (benches/levels.spice, .ic values, held for its operating point), holds the run's own trim code with the zero and
    test mode off for 12 us, then takes the run's own pin state, and ends at 20 us. Its last point
    gives the .nodeset lines of the run's operating point, and the readings are taken in one
    transient from the levels. The levels reach a settled state in about 20 s of ngspice time at
@@ -733,8 +741,9 @@ Cause
    margin even when tuned (pm_replica 49.2 degrees at the slow corner and -40 C), and less with the
    pairs detuned.
 Fix
-   Not fixed. The startup and func benches keep their power-ups, because their rows are about the
-   power-up. The loops are redesigned with the 100 um2 pairs in the next revision.
+   The startup and func benches keep their power-ups, because their rows are about the power-up.
+   With the 100 um2 pairs, the slave lines and the replica's 0.1 pF, each startup case takes 80 to
+   130 s of ngspice time (startup bench at the slow and fast corners, design runs).
 
 Zero code 7 that does not settle at the fast corner
 ---------------------------------------------------
@@ -794,6 +803,65 @@ Fix
    The top resistor is l=301.6u instead of 306.29u, about one step shorter. Code 31 reads +20.22 to
    +20.24% and code 0 -21.57 to -21.59% (trim_range bench at tt, slow and fast).
 
+Notch at full scale from the shared Va and Vb lines
+---------------------------------------------------
+
+Symptom
+   At 10 uA the -3 dB bandwidth at code 16 was 0.993 MHz at the slow corner and -40 C, 1.332 MHz at
+   tt and 1.735 MHz at the fast corner, both at -40 C, against 5 MHz and against 8.3 to 14.2 MHz in
+   the dark (ac bench with the photocurrent as a parameter, design runs).
+Cause
+   The channel of each pair couples VO1 or OUT into its gates. Va - Vb carried 5.9 kV/A of the
+   photocurrent at 2 MHz at the slow corner, against about 120 kV/A on OUT. In the dark every pair
+   has V - Vx = 0 and a change of G moves no current, but at full scale V - Vx is about -1 V on three
+   pairs, so the modulated conductance fed a current back into both OTRA loops. Both halves mattered:
+   a 10 nF capacitor between Va and Vb alone gave 3.5 MHz, and 10 nF from each to VSS 4.2 MHz, which
+   was then the loops' own limit (previous entry).
+Fix
+   The three pairs of the path take their gates from slave lines, vas and vbs, which follow Va and Vb
+   through 5 kohm (rppd) and sit on 30 and 34 pF of nMOS gate, while the replica stays on the lines
+   that the OTAs drive. Local gate capacitors per pair (10 pF behind 20 to 100 kohm) gave 3.6 to
+   3.9 MHz with the 400 um2 pairs, because each pair's own coupling then stayed on its own gates.
+   With 100 pF on each slave line the tuning OTAs took 9 us to charge them at power-up, Vb passed Va
+   by 37 mV and the replica had not locked at 25 us (startup, slow corner, -40 C); cap_cmim to VDD
+   let Vb pass Va by 23 to 52 mV. With 30 pF on both, Vb passed Va by 5.6 mV at the fast corner and
+   -40 C, so vbs carries 34 pF and Vb trails Va as the hold capacitors make it do. The bandwidth at
+   10 uA is 5.30 to 22.2 MHz (ac, sign-off run of 31c50b6), and the replica and tuning loops hold
+   55 degrees at every corner (loop bench, same run).
+
+Levels that never reached the devices
+-------------------------------------
+
+Symptom
+   With the slave capacitors each settling transient took 400 to 690 s of ngspice time, and one at tt,
+   -40 C and 10 uA stopped with "timestep too small" at IN after 2.3 us. A transient that printed its
+   first points showed Va at 0.24 V and OUT at 0.05 V after 0.14 ns, against levels of 2.85 and
+   1.42 V.
+Cause
+   With uic, ngspice applies .ic values to its own capacitors only. The kit's devices (sg13_hv MOS and
+   cap_cmim, compiled models) start from 0 V, and a node with a wire-load capacitor shares its charge
+   with them in the first step, so every run was a power-up from zero with the supply already on.
+Fix
+   The settling transient, the readings and the plain decks start from an operating point with the
+   levels held, which ngspice then releases. A settle takes 14 to 21 s at every corner (ac bench),
+   and reaches the same state as before to 0.1 mV at OUT. benches/levels.spice is generated again
+   from a tt settle of this revision.
+
+Replica margin with the faster OTRA
+-----------------------------------
+
+Symptom
+   With the Miller capacitor at 0.18 pF, pm_replica fell to 50.5 degrees at the fast corner and
+   -40 C and 53.2 degrees at tt and -40 C (loop bench).
+Cause
+   The replica OTRA is the same cell, and its loop crossed at 5.2 to 7.0 MHz. It needs no speed,
+   because it only sets the resistance through the tuning loop.
+Fix
+   0.1 pF of cap_cmim across the replica pair (xcf, rout to rn), which gives 77 degrees or more at
+   3.0 to 5.6 MHz. The loop bench breaks the replica loop at the OTRA output, so that xcf lies inside
+   the break, and starts each break node at the level of the node that it was cut from, because Newton
+   failed twice from a settled state with the node of the new break at zero.
+
 Rows still open and their attempts
 ----------------------------------
 
@@ -801,11 +869,13 @@ Each row below is listed in signoff/pending with its best figure. The attempts a
 above and the sign-off runs of each revision. The first cut is the revision whose OTRA, pairs and
 tuning loop were first run at every corner, the second revision added the full-scale trim reading,
 Vx at 1.40 V and the dummy on OTRA1's n input, the recompensated cut is the separate cut described
-in the entries above, which was run bench by bench and not signed off whole, and the drawn revision
-is this one: the proportional-derivative stage's cells drawn and extracted, the pairs at W/L 0.4,
-the wide differencing mirror and the larger degeneration resistors. Its figures come from the
-bench runs made before its sign-off. zt_trimmed, open through the first three, is met in the drawn
-revision (99.3 to 101.5 kohm).
+in the entries above, which was run bench by bench and not signed off whole, the drawn revision
+drew and extracted the proportional-derivative stage's cells, with the pairs at W/L 0.4, the wide
+differencing mirror and the larger degeneration resistors, and the slave-line revision is this one:
+the pairs at 100 um2, the slave Va and Vb lines and 0.18 pF of Miller capacitance. Its figures come
+from the design runs named in the entries above. zt_trimmed, open through the first three, is met
+since the drawn revision (99.3 to 101.5 kohm), and pm_replica, pm_tune and bandwidth_full_scale are
+met in the slave-line revision (77.1 and 56.1 degrees and 5.30 MHz least, sign-off run of 31c50b6).
 
 .. list-table::
    :header-rows: 1
@@ -824,7 +894,8 @@ revision (99.3 to 101.5 kohm).
      - -24.3 to -29.1% at the slow corner, tt and fast met (zero, drawn revision)
      - 1. First cut: -25.2% at the slow corner. 2. Second revision: -29.2%. 3. Drawn revision: tt
        and fast within -13.4 to +4.3%, the slow corner -24.3 to -29.1% at every code, where the
-       drawn stage alone reads -13.2%; the difference is not found yet.
+       drawn stage alone reads -13.2%; the difference is not found yet. 4. Slave-line revision: the
+       slow corner reads -24.2 to -29.0%, as before (zero, design run).
    * - noise_in
      - 19.90 nA at the slow corner and 125 C (noise, second revision's sign-off run)
      - 1. First cut: 19.30 nA on a grid that stopped short of 5 MHz, 20.39 nA to 5 MHz. 2. Lean
@@ -832,27 +903,18 @@ revision (99.3 to 101.5 kohm).
        and 125 C with 8 uA in the supply devices, unstable at zero code 7. 3. Recompensated cut:
        24.7 nA, because its loops need the standing current. The drawn revision reads 21.18 nA.
    * - pm_tia, pm_pd
-     - 21.8 and 18.9 degrees (loop, drawn revision)
+     - 48.6 and 36.0 degrees (loop, slave-line revision)
      - 1. First cut: 15.1 and 12.0 degrees least with eight-segment pairs. 2. Dummies on the n
        inputs and the recompensated tuning loop: 8.55 and -26.7 degrees. 3. Recompensated OTRA:
        56.2 to 87.0 degrees in the five runs made, with 2.4 to 3.2 MHz of bandwidth against 5 MHz.
-       4. Drawn revision: 21.8 and 18.9 degrees, 18 and 16 of 48 runs under 55. The pairs' channel
-       lag leaves no crossover that meets both rows (bandwidth against loop margin).
-   * - pm_replica
-     - 50.2 degrees, 1 of 48 runs under 55 (loop, drawn revision)
-     - 1. First cut: 54.8 degrees at the slow corner and -40 C before 9.6 pF on Va. 2. Second
-       revision: 51.7 degrees at the fast corner, -40 C. 3. Recompensated OTRA: 55 degrees or more in
-       the runs made. 4. Drawn revision: 50.2 degrees at the slow corner, -40 C, dark, code 7.
-   * - pm_tune
-     - 47.6 degrees, 5 of 48 runs under 55 (loop, drawn revision)
-     - 1. First cut: 44 degrees at 0.97 MHz at tt. 2. W/L 0.2 input pair with 6 pF: 64.7 to 75.8
-       degrees on its own, 42.4 degrees in the macro where the PD loop is unstable. 3. Low-offset OTA
-       with 13 pF and 8.4 kohm: 55.2 to 70.0 degrees, 46.9 degrees at the slow corner, -40 C,
-       10 uA and code 7 with the first-cut OTRA. 4. Drawn revision: 47.6 degrees at the slow corner,
-       -40 C, 10 uA, code 7.
+       4. Drawn revision: 21.8 and 18.9 degrees, 18 and 16 of 48 runs under 55, held by the pairs'
+       channel lag (bandwidth against loop margin). 5. Slave-line revision: 48.6 and 36.0 degrees,
+       6 and 2 of 48 runs under 55, all at zero code 7 or in the dark at 125 C; pm_pd's least is a
+       second crossing near 25 MHz at the slow corner, -40 C, 10 uA and code 7.
    * - zero_step
      - 41.2 mV at the slow corner, 70.5 and 780 mV at tt and fast (zero_step, drawn revision)
      - 1. First cut: 55.6 mV at tt. 2. A full dummy array on OTRA2's n input: 0.89 to 2.49 V of
        ringing, and removed. 3. nMOS switch dummies on n and per-pair gate capacitors on the
        recompensated cut: 20.4 mV at tt, and the fast corner's operating point failed. 4. Drawn
-       revision: 70.5 mV at tt, 780 mV at the fast corner.
+       revision: 70.5 mV at tt, 780 mV at the fast corner. 5. Slave-line revision: 65.1 mV at tt
+       (zero_step, design run).
