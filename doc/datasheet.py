@@ -29,6 +29,8 @@ NOISE_COLUMNS = ("frequency", "inoise_spectrum", "onoise_spectrum")
 STATUS_WORDS = {"pass": "met", "fail": "missed", "error": "run failed"}
 NOT_RUN = "not run"
 CONDITIONS = {"temp": "{} C", "zcode": "code {}", "sample": "sample {}", "vdd": "{} V"}
+# pin state of rows whose bench holds it fixed, which the row's conditions do not name
+STATES = {"bandwidth": "dark, code 16"}
 
 
 class RecordError(RuntimeError):
@@ -429,7 +431,8 @@ def rows_table(run, rows):
     body = []
     for row in rows:
         values = run.of(row.name)
-        cells = [f"{row.name}\n\n{row.about}" if row.about else row.name, row.limit()]
+        about = ", ".join(part for part in (row.about, STATES.get(row.name)) if part)
+        cells = [f"{row.name}\n\n{about}" if about else row.name, row.limit()]
         for corner in CORNERS:
             found = run.of(row.name, corner)
             text = span([value.value for value in found]) if found or corner in row.corners else "n/a"

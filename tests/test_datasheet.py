@@ -231,6 +231,7 @@ def test_tables_print_the_figures_and_not_run(tmp_path):
     trim_row = text.index("     - 125 C\n     - 17\n     - 101.5\n     - not run")
     assert trim_row > 0
     assert "   * - noise_in\n     - at most 8 nA rms\n     - not run\n     - missed\n     - the input stage" in text
+    assert "-3 dB bandwidth, zero off, 2 pF photodiode, extracted, dark, code 16" in text
     stage_row = lines.index("   * - stage_zero")
     assert lines[stage_row + 4:stage_row + 9] == ["     - not run", "     - -13.2", "     - not run",
                                                   "     - extracted", "     - met"]
