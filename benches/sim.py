@@ -346,7 +346,9 @@ def settle(corner, params, lines, base_lines=None, temp=None, supplies=None, nam
     """Node voltages of the run's own macro at a pin state, from a transient that starts at the levels.
 
     Newton finds no operating point of the whole macro from the levels alone, so the run
-    settles its own devices at its own temperature and supplies first. base_lines are the
+    settles its own devices at its own temperature and supplies first. The transient starts
+    from an operating point with the levels held, because with uic ngspice gives .ic values to
+    its own capacitors only and the kit's devices would start from 0 V. base_lines are the
     line levels of the BASE state, which holds until SWITCH.
     """
     start = SETTLE - SETTLE_STEP if base_lines is None else SWITCH - SETTLE_STEP

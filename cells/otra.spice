@@ -46,6 +46,6 @@ xrm e5 vss vss rppd w=8u l=24u b=0  $ 0.8 kohm degeneration, 192 um2 for matchin
 * output
 xmpu out ib vdd vdd sg13_hv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  $ ten units, 100 ua pull-up
 xmo out z vss vss sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ wide for 450 ua at 0.15 v
-xcc out m cap_cmim w=11u l=11u  $ 0.18 pf, each loop's crossover near 5 mhz at full scale at the slow corner
+xcc out m cap_cmim w=11u l=11u  $ 0.18 pf, loop crossovers of 3 to 8 mhz over the corners
 xrz m z vss rppd w=1u l=20u b=0  $ 5 kohm nulling resistor
 .ends otra

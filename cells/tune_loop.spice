@@ -28,8 +28,8 @@ xcd g g va va sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 
 xcl vss g vb vb sg13_hv_pmos w=80u l=2u ng=4 as=10.2p ad=13.6p ps=61.4u pd=81.4u ; forty units beat the 30 uA pull-up at vb = va
 
 * slave lines
-* the signal pairs' channels couple vo1 and out into their gates, so the slaves sit on 30 pF
-* each, behind 5 kohm from the ota outputs and the replica gates
+* the signal pairs' channels couple vo1 and out into their gates, so the slaves sit on 30 and
+* 34 pF, behind 5 kohm from the ota outputs and the replica gates
 xrsa va vas vss rppd w=1u l=19.5u b=0 ; 5 kohm, 0.15 us with the slave capacitor
 xrsb vb vbs vss rppd w=1u l=19.5u b=0 ; matches xrsa, so vas - vbs follows va - vb
 xcsa vss vas vss vss sg13_hv_nmos w=450u l=15u ng=30 as=79p ad=77p ps=485u pd=470u ; 30 pF of gate, inverted from 2.5 v on; the otas charge it at power-up, so more slows the start
