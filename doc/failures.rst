@@ -634,9 +634,10 @@ Cause
 Fix
    The pairs are 100 um2 a device (w=6.32u l=15.8u, W/L 0.4), whose lag is a sixteenth of the
    400 um2 devices' at the same W/L, and the Miller capacitor of the OTRA is 0.18 pF (11 um square)
-   instead of 0.22 pF. With the slave lines of the next entry, every dark response at code 16 is flat
-   within 3.5 dB (7.6 to 19.0 MHz, ac, sign-off run of 31c50b6), and the loops of the TIA and the PD stage hold
-   55 degrees except at zero code 7 and in the dark at the fast corner and 125 C (listed). With the
+   instead of 0.22 pF. With the slave lines (notch at full scale, below), every dark response at
+   code 16 is flat within 3.5 dB (7.6 to 19.0 MHz, ac, sign-off run of 31c50b6), and the loops of
+   the TIA and the PD stage hold 55 degrees except at zero code 7 and in the dark at the fast corner
+   and 125 C (listed). With the
    pairs at 100 um2 and the capacitor left at 0.22 pF the slow corner read 3.6 MHz at 10 uA; at
    0.17 pF the dark response peaked by 7.4 dB at the fast corner and 125 C.
 
