@@ -222,6 +222,56 @@ Cases of the reading after the first cut
        supply gates, the best of 0.04 to 0.6 pF for the lit gain margin), and read 24.7 nA. No
        sign-off bench prints the regulation loops yet.
 
+Cases of the reading after the drawn revision
+---------------------------------------------
+
+Figures of these rows come from the sign-off run of 31c50b6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - C2
+     - The 400 um2 pairs' channel lag caps every OTRA loop (49 degrees at 8 MHz, slow, 125 C).
+     - serious
+     - 100 um2 a device (w=6.32u l=15.8u).
+     - loop bench with eight-segment pairs at every corner: pm_tia 48.6 and pm_pd 36.0 degrees least,
+       at zero code 7 and in the dark at 125 C (listed). The lone-pair lag deck is not run yet.
+   * - C3
+     - A Vx that falls with temperature detunes the replica.
+     - serious
+     - Vx at 1.40 V or more at 27 C, rising with temperature, never following the rppd corner.
+     - ovd bench: Vx 1.255 V (fast, -40 C) to 1.574 V (slow, 125 C), which follows the rppd corner
+       (vx_range, listed). zt_trimmed at 125 C: 101.2 to 101.3 kohm (met).
+   * - C4
+     - The random budget lines were understated.
+     - serious
+     - Supply copies and differencing mirror for 0.3% sigma, ga/G within 0.3 of its 27 C value.
+     - Not built: the copies are as drawn. zt_trimmed_mismatch: 96.43 to 112.05 kohm in 5 samples, 5
+       refused by the trim procedure (listed).
+   * - C5
+     - The cold loop margins are not the pairs' lag alone; the OTRA adds 20 to 25 degrees.
+     - serious
+     - 60 degrees by design at slow, -40 C, code 7 and fast, 125 C, code 0, with a nulling zero.
+     - loop bench: 63.9 and 76.3 degrees at slow, -40 C, dark, code 7; 53.6 and 52.9 degrees at fast,
+       125 C, dark, code 0 (listed). ac bench at slow and 125 C: 11.17 MHz dark, 5.35 MHz at 10 uA.
+   * - C6
+     - Mb's overdrive at the slow corner, 125 C and 3.0 V with Va clamped at VDD - 0.2 V.
+     - serious
+     - Va clamps at VDD - 0.1 V.
+     - No clamp is built; Va meets the rail at 3.0 V (va_clamp, listed). ovd bench: 202.9 mV least at
+       slow, 125 C (met).
+   * - C7
+     - OUT below 0.15 V at the slow corner.
+     - moderate
+     - Vx at 1.40 V or more at 27 C, 1.43 V at 125 C.
+     - ovd bench at slow, 125 C, code 16, 10 uA: VO1 0.481 V, OUT 0.480 V (met).
+
 Cases found in the drawn revision
 ---------------------------------
 
